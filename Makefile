@@ -1,0 +1,93 @@
+# Kahlift build
+
+SHELL := /bin/bash
+BUILD := build
+YOSYS ?= yosys
+PYTHON ?= python3
+NGSPICE ?= ngspice
+
+# Corners as name:process:VDD:VIN:temperature
+CORNERS ?= tt:tt:1.8:3.3:27 ss_cold:ss:1.62:3.0:-40 ff_hot:ff:1.98:3.6:125
+
+PDK_ROOT ?= /opt/pdk
+CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+RAIL_NETLISTS := spice/kahlift.spice spice/pump.spice spice/phase_gen.spice spice/level_up.spice \
+	spice/level_down.spice spice/divider.spice spice/comparator.spice spice/test_mux.spice \
+	$(BUILD)/ctrl/ctrl.spice benches/include/load.spice
+IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1 $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
+
+.PHONY: all ctrl bench check test signoff main logic logic_gates level_shift ctrl_tran clean
+
+all: ctrl bench
+
+# Run the tests, then the whole sign-off
+check: all
+	$(PYTHON) -m pytest -q
+	signoff run signoff/kahlift.toml
+
+test:
+	$(PYTHON) -m pytest -q
+
+signoff: all
+	signoff run signoff/kahlift.toml
+
+# Run the whole rail at typical, start-up through the load step
+main: all
+	signoff sim signoff/kahlift.toml load_step --corner tt
+
+# List the nodes that the stress check reads
+bench: $(BUILD)/bench/stress_save.spice
+
+$(BUILD)/bench/stress_save.spice: benches/include/rail.spice $(RAIL_NETLISTS) kahlift/netlist.py kahlift/savelist.py
+	@mkdir -p $(BUILD)/bench
+	$(PYTHON) -m kahlift.savelist $@ benches/include/rail.spice $(RAIL_NETLISTS)
+
+# Synthesise and netlist the control logic
+ctrl: $(BUILD)/ctrl/ctrl.spice
+
+$(BUILD)/ctrl/ctrl.json: rtl/ctrl.sv scripts/synth_ctrl.ys
+	@mkdir -p $(BUILD)/ctrl
+	@echo "synthesising ctrl with yosys"
+	TMPDIR=/tmp $(YOSYS) -q -l $(BUILD)/ctrl/yosys.log -s scripts/synth_ctrl.ys
+	@echo "synthesis log in $(BUILD)/ctrl/yosys.log"
+
+$(BUILD)/ctrl/ctrl.spice: $(BUILD)/ctrl/ctrl.json scripts/netlist_ctrl.py
+	$(PYTHON) scripts/netlist_ctrl.py $< $@ --cells $(BUILD)/ctrl/ctrl_cells.spice
+
+# Run the testbench in Icarus on the RTL and on the synthesised gates
+logic:
+	@mkdir -p $(BUILD)/logic
+	$(IVERILOG) -o $(BUILD)/logic/ctrl_tb.vvp tests/logic/ctrl_tb.sv rtl/ctrl.sv
+	set -o pipefail; vvp -n $(BUILD)/logic/ctrl_tb.vvp | tee $(BUILD)/logic/ctrl_tb.log
+
+logic_gates: ctrl
+	@mkdir -p $(BUILD)/logic
+	$(IVERILOG) -o $(BUILD)/logic/ctrl_gates_tb.vvp tests/logic/ctrl_tb.sv $(BUILD)/ctrl/ctrl_syn.v
+	set -o pipefail; vvp -n $(BUILD)/logic/ctrl_gates_tb.vvp | tee $(BUILD)/logic/ctrl_gates_tb.log
+
+# Run a block bench at every corner
+# Each corner gets its own copy of the deck under build/benches, two folders
+# deep like benches/blocks, so the deck's relative includes still resolve.
+define run_corners
+	@mkdir -p $(BUILD)/benches
+	@for row in $(CORNERS); do \
+	  IFS=: read -r name process vdd vin temp <<< "$$row"; \
+	  deck=$(BUILD)/benches/$(1)_$$name.sp; \
+	  sed -e "s|^\(\.lib .*sky130.lib.spice\) tt$$|\1 $$process|" \
+	      -e "s|^\.param vdd_v=1.8 vin_v=3.3$$|.param vdd_v=$$vdd vin_v=$$vin|" \
+	      -e "s|^\.temp 27$$|.temp $$temp|" benches/blocks/$(1).sp > $$deck; \
+	  echo "running $(1) at $$name"; \
+	  $(NGSPICE) -b $$deck > $(BUILD)/benches/$(1)_$$name.log 2>&1 || exit 1; \
+	  echo "corner = $$name"; \
+	  grep -E '^[a-z0-9_]+ = ' $(BUILD)/benches/$(1)_$$name.log; \
+	done
+endef
+
+level_shift:
+	$(call run_corners,level_shift)
+
+ctrl_tran: ctrl
+	$(call run_corners,ctrl_tran)
+
+clean:
+	rm -rf $(BUILD)

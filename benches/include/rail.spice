@@ -1,0 +1,40 @@
+* Kahlift rail on its bench pins
+
+* supplies through their source impedance
+vvin vin_source 0 pwl(0 0 {t_ramp} {vdd})
+rvin vin_source vin 0.5
+vvdd vdd_source 0 pwl(0 0 {t_ramp} {vlogic})
+rvdd vdd_source vdd 0.5
+
+* clock from the tester, started after the supply ramp
+vclk clk_source 0 pulse(0 {vlogic} {t_ramp} 1n 1n 49n 100n)
+rclk clk_source clk 50
+cclk clk 0 2p
+
+* reference and bias pins
+vvref vref_source 0 pwl(0 0 {t_ramp} 1.2)
+rvref vref_source vref 1k
+cvref vref 0 2p
+ibias 0 ibias pwl(0 0 {t_bias} 0 {t_bias+0.1u} {ibias_level})
+rbias ibias 0 10meg
+cbias ibias 0 2p
+
+* reset and test mode
+vreset reset_source 0 pwl(0 0 {t_release} 0 {t_release+1n} {vlogic})
+rreset reset_source reset_n 50
+vtest1 test1_source 0 pwl(0 0 {t_ramp} {test1*vlogic})
+rtest1 test1_source test1 1k
+vtest0 test0_source 0 pwl(0 0 {t_ramp} {test0*vlogic})
+rtest0 test0_source test0 1k
+
+* tester channels
+rtap tap 0 1g
+ctap tap 0 10p
+ccmp cmp 0 10p
+
+xdut vin vdd 0 vout clk vref ibias reset_n test1 test0 tap cmp kahlift
+
+* load: gate driver held on, current sink from iref
+vload vout load 0
+vdrive drive 0 0
+xload load 0 drive load_ref rail_load

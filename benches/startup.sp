@@ -1,0 +1,21 @@
+* Kahlift start-up from reset release at 300 uA
+.param t_ramp=2u t_bias=1u ibias_level=2u t_release=8u test1=0 test0=0
+.param t_stop=45u
+
+.include benches/include/load.spice
+.include spice/kahlift.spice
+.include benches/include/rail.spice
+.include build/bench/stress_save.spice
+
+iref 0 load_ref 300u
+
+.save v(vout) v(vin) v(vdd) i(vvin) i(vvdd) i(vload) v(xdut.bota) v(xdut.botb)
+.tran 10n {t_stop} 0 10n
+
+.control
+set num_threads=1
+set filetype=binary
+run
+write rail.raw
+.endc
+.end

@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by readers who had only the requirements and
+the plan. Each finding below gives the failing case, its severity, the fix, and the run that now
+covers it with the figure that run printed. Unless a row says otherwise, figures come from the
+schematic netlists, simulated with ``signoff sim signoff/kahlift.toml BENCH --corner CORNER`` at the
+corner named (tt is 3.3 V, 27 C; ss_cold is 3.0 V, -40 C, low MIM and poly; ff_hot is 3.6 V,
+125 C, high MIM and poly; VIN may be set by the row).
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - 1
+     - A 2 to 5 ns dead time between BOTA and BOTB leaves both bottom plates low or both high, so a
+       cross-coupled switch conducts backwards and the pump loses 60 to 185 uA at ss_cold, 3.0 V.
+     - fatal
+     - BOTA and BOTB switch together in antiphase. Break-before-make is only between each driver's
+       own pull-up and pull-down, so both plates float together for the 1.2 ns gap.
+     - ``regulation`` skew_ns is at most 0.054 ns over every row at tt and ss_cold. At ss_cold,
+       3.0 V, 300 uA the mean is 4.964 V and ``startup`` is 12.4 us.
+   * - 2
+     - A precharge NMOS with its body at VSS reaches only 1.2 to 1.7 V, so start-up is slow and
+       the first edge at ss_cold, 3.6 V puts 5.54 V on a PMOS gate.
+     - serious
+     - A junction diode (pd2nw_11v0, 4600 um\ :sup:`2`) from VIN to VOUT precharges VOUT to about
+       VIN minus 0.8 V while reset is held.
+     - ``startup`` precharge_v is 2.52 V at tt and 2.11 V at ss_cold (VIN 3.0 V, 300 uA).
+       gate_startup at VIN 3.6 V is 5.04 V at tt and 5.05 V at ss_cold.
+   * - 3
+     - Moving the N-switch p-well off VIN to stop the drain junction conducting would put
+       3 VIN minus VOUT (5.8 V) from gate to drain on N1 and P1.
+     - serious
+     - The p-well stays at VIN on purpose, each switch in its own p-well inside a deep n-well at VIN.
+     - gate_regulation and gate_startup at VIN 3.6 V. The largest gate voltage of any rail device
+       stays below the load's 5.06 V, which is VOUT on the load's own gate.
+   * - 4
+     - With IBIAS absent or late the comparator reports "below" and the pump runs unregulated to
+       6.6 to 7.2 V.
+     - serious
+     - The comparator reports "above" whenever its bias is missing (see the bias-loss case below).
+     - ``startup_bias`` at VIN 3.6 V: vout_max_absent_v 2.82 V (the pump stays masked) and
+       vout_max_late_v 5.04 V at tt.
+   * - 5
+     - With the tap on the preamp's output-side device, the output swing kicks the 182 kOhm tap by
+       30 to 75 mV and slows the decision to 300 ns.
+     - serious
+     - TAPI drives the device on the mirror's diode side and VREF the output side.
+     - ``regulation`` burst_packets is 12 at most (ss_cold, 3.0 V, 300 uA) against six budgeted.
+       The comparator's block bench gives 88 to 135 ns for a 6 mV step at the three corners.
+   * - 6
+     - An equal-strength inverter after the preamp switches at 1.8 V while the preamp can only
+       reach about 2.0 V, so the trip moves 17 to 150 mV with corner.
+     - serious
+     - The output stage is a 2 uA current-source PMOS and an NMOS at the mirror diode's current
+       density, followed by an inverter.
+     - ``trip_static`` trip_mv is 4970.9 mV at tt. The block bench gives 4972.3 mV at ss_cold and
+       4967.1 mV at ff_hot. The project row trip_centre holds it to 4940 to 5000 mV at every corner.
+   * - 7
+     - With a 4.95 V trip the mean sits 35 mV low at ss_cold, 3.0 V, 300 uA.
+     - serious
+     - Trip raised to VREF x 29/7 = 4.97 V, 22 units above the tap and 7 below.
+     - ``regulation`` vout_mean_v spans 4.964 to 4.994 V at ss_cold and 4.967 to 4.993 V at tt
+       over the four supply and load ends.
+   * - 8
+     - A 100 ns loop latency is out of reach, so bursts hold six to eight packets and ripple reaches
+       175 to 215 mV with 1.6 nF.
+     - serious
+     - C_out 2.0 nF, an 8 uA tail, a 150 ns latency budget.
+     - ``regulation`` ripple_mv is at most 98 mV at tt and 118 mV at ss_cold. Bursts hold up to
+       12 packets at ss_cold, 3.0 V, 300 uA, more than budgeted, but the packets there are small.
+   * - 9
+     - In mode 01 the TAP pin's 10 pF on the tap's 182 kOhm gives a 2 us time constant, so a search
+       that decides 1 to 2 us after each step ends 45 to 90 mV off.
+     - serious
+     - The search dwells 20 us after MUX_EN and 10 us a step, ten steps.
+     - ``trip_search`` search_error_mv is 0.76 mV at tt.
+   * - 10
+     - CMP driven from the sampling flip-flop's own net slows it to 90 ns and gives runt clock
+       pulses.
+     - minor
+     - CMP has its own buffer (buf_4), so the sample net stays fast.
+     - The ctrl block bench at ss_cold shows the sample rising in 0.19 ns while CMP takes 34 ns into
+       10 pF, with no runt pulse. The whole-rail benches run the same synthesised cells.
+   * - 11
+     - The longest runs are the no-load regulation and the trip search, not the start-up.
+     - minor
+     - Budget rows for both.
+     - The load step, 150 us of whole-rail transient, takes about 4 CPU minutes at tt. CI prints
+       the time of the whole sign-off run.
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - B1
+     - With no bias current at VIN 3.6 V and VOUT precharged to 2.8 V, nothing pulls the
+       comparator's output-stage node low, so OUT can sit low and the pump climbs towards 7.2 V.
+     - serious
+     - A leaker sinks about 0.1 uA from the output-stage node without any bias. Its gate comes from
+       a diode fed from VIN through a long stack. The 2 uA pull-up still wins when the bias is there.
+     - Project rows bias_loss_vout, gate_bias_loss and junction_bias_loss hold ``startup_bias``
+       to 5.5 V at VIN 3.6 V at every corner. At tt VOUT stays at 2.82 V with no bias.

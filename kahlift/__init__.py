@@ -1,0 +1,1 @@
+"""Kahlift measurement and model code."""

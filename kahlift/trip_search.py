@@ -1,0 +1,174 @@
+"""Tester's trip search in mode 01 against the static trip."""
+
+import os
+import subprocess
+import sys
+
+from .netlist import high_voltage_devices, save_list
+from .rawfile import read_raw
+from .stress import stress_figures
+
+SEARCH_LOW = 4.87
+SEARCH_HIGH = 5.07
+STEPS = 10
+T_TEST = 1e-6
+T_RELEASE = 2e-6
+FIRST_DWELL = 20e-6
+STEP_DWELL = 10e-6
+
+
+class SearchError(RuntimeError):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SearchError(f"{name} is not set")
+    return value
+
+
+def write_deck(path, header, netlist, root, vdd, vlogic):
+    """The rail on its tester pins, VOUT forced through the pad."""
+    body = f"""* Kahlift trip search
+.include {header}
+.include {netlist}
+.include {os.path.join(root, 'spice', 'kahlift.spice')}
+
+vvin vin_source 0 {vdd}
+rvin vin_source vin 0.5
+vvdd vdd_source 0 {vlogic}
+rvdd vdd_source vdd 0.5
+vclk clk_source 0 pulse(0 {vlogic} 0.5u 1n 1n 49n 100n)
+rclk clk_source clk 50
+cclk clk 0 2p
+vvref vref_source 0 1.2
+rvref vref_source vref 1k
+cvref vref 0 2p
+ibias 0 ibias 2u
+rbias ibias 0 10meg
+cbias ibias 0 2p
+vreset reset_source 0 pwl(0 0 {T_RELEASE} 0 {T_RELEASE + 1e-9} {vlogic})
+rreset reset_source reset_n 50
+vtest1 test1 0 0
+vtest0 test0_source 0 pwl(0 0 {T_TEST} 0 {T_TEST + 1e-9} {vlogic})
+rtest0 test0_source test0 1k
+rtap tap 0 1g
+ctap tap 0 10p
+ccmp cmp 0 10p
+vforce force 0 dc {(SEARCH_LOW + SEARCH_HIGH) / 2}
+rforce force vout 10
+
+xdut vin vdd 0 vout clk vref ibias reset_n test1 test0 tap cmp kahlift
+.end
+"""
+    with open(path, "w") as handle:
+        handle.write(body)
+    nodes = save_list(high_voltage_devices(path, [root]))
+    with open(path) as handle:
+        text = handle.read()
+    saves = "".join(f".save v({node})\n" for node in nodes + ["vout", "cmp", "tap", "xdut.above"])
+    with open(path, "w") as handle:
+        handle.write(text.replace("\n.end\n", "\n" + saves + ".end\n"))
+
+
+class Ngspice:
+    """One interactive ngspice process fed through a pipe."""
+
+    def __init__(self, deck, folder, log):
+        self.log = log
+        self.count = 0
+        self.process = subprocess.Popen(["ngspice", "-p", deck], cwd=folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.run("set num_threads=1", "set filetype=binary")
+
+    def run(self, *commands):
+        self.count += 1
+        marker = f"batch_done_{self.count}"
+        for command in commands:
+            self.process.stdin.write(command + "\n")
+        self.process.stdin.write(f"echo {marker}\n")
+        self.process.stdin.flush()
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                return lines
+            lines.append(line.strip())
+        raise SearchError(f"ngspice ended during: {'; '.join(commands)}")
+
+    def value(self, name, *commands):
+        lines = self.run(*commands, f'echo "{name} = $&{name}"')
+        for line in reversed(lines):
+            if line.startswith(f"{name} = "):
+                try:
+                    return float(line.split("=", 1)[1])
+                except ValueError:
+                    break
+        raise SearchError(f"ngspice gave no value for {name}")
+
+    def close(self):
+        self.process.stdin.write("quit\n")
+        self.process.stdin.flush()
+        self.process.wait(timeout=60)
+
+
+def static_trip(spice, vlogic):
+    """Forced VOUT at which the comparator decision rises, mux off and reset held."""
+    return spice.value("static_v", f"dc vforce {SEARCH_LOW - 0.05} {SEARCH_HIGH + 0.05} 0.2m",
+                       f"meas dc static_v when v(xdut.above)={vlogic / 2} rise=1")
+
+
+def search(spice, vlogic):
+    """Binary search on CMP with a fixed count of settled steps."""
+    low, high = SEARCH_LOW, SEARCH_HIGH
+    level = (low + high) / 2
+    stop = T_RELEASE + FIRST_DWELL
+    spice.run(f"stop when time = {stop}", f"tran 10n {stop + STEPS * STEP_DWELL} 0 10n")
+    for step in range(STEPS):
+        cmp_level = spice.value("cmp_now", "let cmp_now = v(cmp)[length(v(cmp))-1]")
+        above = cmp_level > vlogic / 2
+        print(f"trip_search: step {step}, VOUT {level:.5f} V, CMP {'high' if above else 'low'}", flush=True)
+        if above:
+            high = level
+        else:
+            low = level
+        level = (low + high) / 2
+        stop += STEP_DWELL
+        finish = ["resume"] if step == STEPS - 1 else [f"stop when time = {stop}", "resume"]
+        spice.run(f"alter vforce dc = {level}", *finish)
+    spice.run("write search.raw")
+    return level
+
+
+def main():
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    folder = environment("SIGNOFF_DIR")
+    vdd = float(environment("SIGNOFF_VDD"))
+    vlogic = float(environment("SIGNOFF_VLOGIC"))
+    root = os.getcwd()
+
+    deck = os.path.join(folder, "search.sp")
+    write_deck(deck, header, netlist, root, vdd, vlogic)
+    print(f"trip_search: VIN {vdd} V, VDD {vlogic} V, deck {deck}", flush=True)
+    with open(os.path.join(folder, "ngspice.log"), "w") as log:
+        spice = Ngspice(deck, folder, log)
+        trip = static_trip(spice, vlogic)
+        print(f"trip_search: static trip {trip:.5f} V", flush=True)
+        found = search(spice, vlogic)
+        spice.close()
+
+    waves = read_raw(os.path.join(folder, "search.raw"))
+    vgate, gate_device, vjunction, junction_device = stress_figures(deck, [waves], [root])
+    print(f"worst gate stress on {gate_device}, worst junction on {junction_device}")
+    print(f"static_trip_mv = {1e3 * trip:.6g}")
+    print(f"search_trip_mv = {1e3 * found:.6g}")
+    print(f"search_error_mv = {1e3 * abs(found - trip):.6g}")
+    print(f"vgate_max_v = {vgate:.6g}")
+    print(f"vjunction_max_v = {vjunction:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

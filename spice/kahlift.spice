@@ -1,0 +1,33 @@
+* Kahlift regulated 5 V rail
+.subckt kahlift VIN VDD VSS VOUT CLK VREF IBIAS RESET_N TEST1 TEST0 TAP CMP
+
+* pulse-skip control on VDD
+xctrl VDD VSS CLK RESET_N ABOVE TEST1 TEST0 GCLK EN_A EN_B MUX_EN CMP ctrl
+
+* shifters into the pump domain
+xshift_clock VDD VIN VSS GCLK CKH CKHB level_up
+xshift_enable_a VDD VIN VSS EN_A ENAH ENAHB level_up
+xshift_enable_b VDD VIN VSS EN_B ENBH ENBHB level_up
+xshift_mux VDD VIN VSS MUX_EN MUXH MUXHB level_up
+
+* pump and its drivers
+xphase VIN VSS CKH ENAH ENBH BOTA BOTB phase_gen
+xpump VIN VOUT BOTA BOTB VSS pump
+
+* sense path
+xdivider VOUT TAPI VSS divider
+xcomparator VIN VSS TAPI VREF IBIAS ABOVEH comparator
+xshift_above VDD VIN VSS ABOVEH ABOVE level_down
+xmux VIN VSS TAPI TAP MUXH MUXHB test_mux
+
+* estimated wire loads between blocks
+cw_gclk GCLK VSS 10f
+cw_ckh CKH VSS 20f
+cw_enah ENAH VSS 20f
+cw_enbh ENBH VSS 20f
+cw_muxh MUXH VSS 15f
+cw_muxhb MUXHB VSS 15f
+cw_aboveh ABOVEH VSS 15f
+cw_above ABOVE VSS 10f
+cw_tap TAP VSS 50f
+.ends kahlift

@@ -1,0 +1,104 @@
+import numpy as np
+import pytest
+
+from kahlift.netlist import NetlistError, high_voltage_devices, save_list
+from kahlift.stress import StressError, device_stress, worst
+
+NETLIST = """* two-level test netlist
+.subckt inner A B VSS
+xn A B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+xp A B mid mid sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
+xr A mid VSS sky130_fd_pr__res_high_po w=1 l=10
+.ends inner
+.subckt outer IN OUT VSS
+x1 IN OUT VSS inner
+x2 OUT
++ IN VSS inner
+.ends outer
+"""
+
+
+def write(tmp_path, text, name="top.spice"):
+    path = tmp_path / name
+    path.write_text(text)
+    return str(path)
+
+
+def test_flat_names(tmp_path):
+    top = write(tmp_path, NETLIST + "xdut a b 0 outer\n.control\nxfoo bar\n.endc\n")
+    devices = {path: (kind, terminals) for path, kind, terminals in high_voltage_devices(top)}
+    assert devices["xdut.x1.xn"] == ("n", {"d": "a", "g": "b", "s": "0", "b": "0"})
+    assert devices["xdut.x2.xp"] == ("p", {"d": "b", "g": "a", "s": "xdut.x2.mid", "b": "xdut.x2.mid"})
+    assert save_list(high_voltage_devices(top)) == ["a", "b", "xdut.x1.mid", "xdut.x2.mid"]
+
+
+def test_include_is_followed(tmp_path):
+    write(tmp_path, NETLIST, "cells.spice")
+    top = write(tmp_path, "* deck\n.include cells.spice\nxdut a b 0 outer\n", "run.sp")
+    assert len(high_voltage_devices(top)) == 4
+
+
+@pytest.mark.parametrize("text", [
+    NETLIST + "xdut a b 0 missing\n",
+    NETLIST + "xdut a b outer\n",
+    ".subckt open A\n",
+    "* deck\n.include nowhere.spice\n",
+])
+def test_bad_netlists_fail(tmp_path, text):
+    with pytest.raises(NetlistError):
+        high_voltage_devices(write(tmp_path, text))
+
+
+def waves_for(values):
+    time = np.linspace(0, 1, 5)
+    waves = {"time": time}
+    for node, value in values.items():
+        waves[f"v({node})"] = np.broadcast_to(np.asarray(value, dtype=float), time.shape).copy()
+    return waves
+
+
+def test_gate_and_junction_known_answers():
+    devices = [("mn", "n", {"d": "d", "g": "g", "s": "0", "b": "0"}),
+               ("mp", "p", {"d": "0", "g": "g", "s": "s", "b": "well"})]
+    waves = waves_for({"d": [0, 1, 7, 1, 0], "g": [0, 5.2, 0, 0, 0], "s": 3.0, "well": 6.0})
+    stress = device_stress(devices, waves)
+    assert stress["mn"][0] == pytest.approx(7.0)     # gate to drain when the drain is at 7 V
+    assert stress["mn"][1] == pytest.approx(7.0)     # drain junction, n+ above p-well
+    assert stress["mp"][0] == pytest.approx(6.0)     # gate to well
+    assert stress["mp"][1] == pytest.approx(6.0)     # well above the grounded p+ drain
+    assert worst(stress)[0:2] == (pytest.approx(7.0), "mn")
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_worst_device_in_both_orders(order):
+    stress = {name: value for name, value in zip(order, [(4.0, 9.0, "gd", "db"), (5.0, 3.0, "gs", "sb")])}
+    gate, gate_device, junction, junction_device = worst(stress)
+    assert (gate, junction) == (5.0, 9.0)
+    assert gate_device == order[1] and junction_device == order[0]
+
+
+def test_forward_junction_is_not_reverse_stress():
+    devices = [("mn", "n", {"d": "d", "g": "0", "s": "0", "b": "w"})]
+    stress = device_stress(devices, waves_for({"d": 1.0, "w": 3.6}))
+    assert stress["mn"][1] == pytest.approx(0.0)
+
+
+def test_missing_node_fails():
+    devices = [("mn", "n", {"d": "d", "g": "g", "s": "0", "b": "0"})]
+    with pytest.raises(StressError):
+        device_stress(devices, waves_for({"d": 1.0}))
+
+
+def test_prefix_keeps_the_rail_devices(tmp_path):
+    from kahlift.stress import stress_figures
+    from helpers import write_raw
+    top = write(tmp_path, NETLIST + "xdut a b 0 outer\nxload c c 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1\n")
+    raw = tmp_path / "a.raw"
+    values = {"a": 6.0, "b": 1.0, "c": 7.0, "xdut.x1.mid": 0.0, "xdut.x2.mid": 0.0}
+    waves = waves_for(values)
+    write_raw(raw, waves)
+    everything = stress_figures(top, [waves])
+    rail = stress_figures(top, [waves], prefix="xdut.")
+    assert everything[0:2] == [pytest.approx(7.0), "xload"]
+    assert rail[0] == pytest.approx(6.0)
+    assert rail[1].startswith("xdut.")
