@@ -26,8 +26,8 @@ Findings on the plan
      - fatal
      - BOTA and BOTB switch together in antiphase. Break-before-make is only between each driver's
        own pull-up and pull-down, so both plates float together for the 1.2 ns gap.
-     - ``regulation`` skew_ns is at most 0.054 ns over every row at tt and ss_cold. At ss_cold,
-       3.0 V, 300 uA the mean is 4.964 V and ``startup`` is 12.4 us.
+     - ``regulation`` skew_ns is at most 0.054 ns over every row at the three corners. At ss_cold,
+       3.0 V, 300 uA the mean is 4.964 V, efficiency at 3.3 V is 67.4 % and ``startup`` is 12.4 us.
    * - 2
      - A precharge NMOS with its body at VSS reaches only 1.2 to 1.7 V, so start-up is slow and
        the first edge at ss_cold, 3.6 V puts 5.54 V on a PMOS gate.
@@ -41,15 +41,17 @@ Findings on the plan
        3 VIN minus VOUT (5.8 V) from gate to drain on N1 and P1.
      - serious
      - The p-well stays at VIN on purpose, each switch in its own p-well inside a deep n-well at VIN.
-     - gate_regulation and gate_startup at VIN 3.6 V. The largest gate voltage of any rail device
-       stays below the load's 5.06 V, which is VOUT on the load's own gate.
+     - gate_regulation and gate_startup at VIN 3.6 V. The benches' highest gate voltage is the
+       load's own, VOUT on its gate (5.08 V at ff_hot). In the ss_cold and ff_hot runs the rail's own
+       devices see at most 4.23 V (vgate_rail_max_v, a figure added after the tt runs), and the
+       largest TOPB minus TOPA is 3.53 V (top_swing_max_v, ss_cold, 3.6 V). The peak junction current is not printed.
    * - 4
      - With IBIAS absent or late the comparator reports "below" and the pump runs unregulated to
        6.6 to 7.2 V.
      - serious
      - The comparator reports "above" whenever its bias is missing (see the bias-loss case below).
      - ``startup_bias`` at VIN 3.6 V: vout_max_absent_v 2.82 V (the pump stays masked) and
-       vout_max_late_v 5.04 V at tt.
+       vout_max_late_v 5.04 V at tt. At ff_hot the figures are 3.01 V and 5.05 V.
    * - 5
      - With the tap on the preamp's output-side device, the output swing kicks the 182 kOhm tap by
        30 to 75 mV and slows the decision to 300 ns.
@@ -63,27 +65,29 @@ Findings on the plan
      - serious
      - The output stage is a 2 uA current-source PMOS and an NMOS at the mirror diode's current
        density, followed by an inverter.
-     - ``trip_static`` trip_mv is 4970.9 mV at tt. The block bench gives 4972.3 mV at ss_cold and
-       4967.1 mV at ff_hot. The project row trip_centre holds it to 4940 to 5000 mV at every corner.
+     - ``trip_static`` trip_mv is 4970.9 mV at tt, 4972.4 mV at ss_cold and 4966.9 mV at ff_hot.
+       The project row trip_centre holds it to 4940 to 5000 mV at every corner.
    * - 7
      - With a 4.95 V trip the mean sits 35 mV low at ss_cold, 3.0 V, 300 uA.
      - serious
      - Trip raised to VREF x 29/7 = 4.97 V, 22 units above the tap and 7 below.
-     - ``regulation`` vout_mean_v spans 4.964 to 4.994 V at ss_cold and 4.967 to 4.993 V at tt
-       over the four supply and load ends.
+     - ``regulation`` vout_mean_v spans 4.967 to 4.993 V at tt, 4.964 to 4.994 V at ss_cold and
+       4.970 to 4.992 V at ff_hot over the four supply and load ends.
    * - 8
      - A 100 ns loop latency is out of reach, so bursts hold six to eight packets and ripple reaches
        175 to 215 mV with 1.6 nF.
      - serious
      - C_out 2.0 nF, an 8 uA tail, a 150 ns latency budget.
-     - ``regulation`` ripple_mv is at most 98 mV at tt and 118 mV at ss_cold. Bursts hold up to
-       12 packets at ss_cold, 3.0 V, 300 uA, more than budgeted, but the packets there are small.
+     - ``regulation`` ripple_mv is at most 98 mV at tt, 118 mV at ss_cold and 124 mV at ff_hot,
+       each at VIN 3.6 V, 300 uA. Bursts hold up to 12 packets at ss_cold, 3.0 V, 300 uA, more
+       than the six budgeted, but the packets are smallest there and the ripple is 61 mV.
    * - 9
      - In mode 01 the TAP pin's 10 pF on the tap's 182 kOhm gives a 2 us time constant, so a search
        that decides 1 to 2 us after each step ends 45 to 90 mV off.
      - serious
      - The search dwells 20 us after MUX_EN and 10 us a step, ten steps.
-     - ``trip_search`` search_error_mv is 0.76 mV at tt.
+     - ``trip_search`` search_error_mv is 0.76 mV at tt, 0.53 mV at ss_cold and 0.64 mV at
+       ff_hot.
    * - 10
      - CMP driven from the sampling flip-flop's own net slows it to 90 ns and gives runt clock
        pulses.
@@ -95,8 +99,8 @@ Findings on the plan
      - The longest runs are the no-load regulation and the trip search, not the start-up.
      - minor
      - Budget rows for both.
-     - The load step, 150 us of whole-rail transient, takes about 4 CPU minutes at tt. CI prints
-       the time of the whole sign-off run.
+     - The load step, 150 us of whole-rail transient, took 259 CPU seconds at tt, over the
+       3-minute budget. CI prints the time of the whole sign-off run.
 
 Cases from the second review
 ----------------------------

@@ -31,16 +31,17 @@ ff_hot (3.6 V, 1.98 V, 125 C, high MIM and poly).
 
 | Specification row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Load-step error, 10 to 300 uA and back | 100 mV | 25.3 mV | 35.5 mV | FF_LOADSTEP | load_step |
-| Mean output, VIN 3.0 to 3.6 V, 10 to 300 uA | 4.90 to 5.10 V | 4.967 to 4.993 V | 4.964 to 4.994 V | FF_MEAN | regulation |
-| Ripple, same conditions | 200 mV | 98 mV | 118 mV | FF_RIPPLE | regulation |
-| Efficiency, 300 uA, VIN 3.3 V | 45 % (60 % stretch) | 67.8 % | 67.4 % | FF_EFF | regulation |
+| Load-step error, 10 to 300 uA and back | 100 mV | 25.3 mV | 35.5 mV | 17.0 mV | load_step |
+| Mean output, VIN 3.0 to 3.6 V, 10 to 300 uA | 4.90 to 5.10 V | 4.967 to 4.993 V | 4.964 to 4.994 V | 4.970 to 4.992 V | regulation |
+| Ripple, same conditions | 200 mV | 98 mV | 118 mV | 124 mV | regulation |
+| Efficiency, 300 uA, VIN 3.3 V | 45 % (60 % stretch) | 67.8 % | 67.4 % | 67.5 % | regulation |
 | No-load current, VIN 3.3 V | 60 uA | 23.9 uA | | | regulation |
-| Start-up to the window, 300 uA | 20 us | 6.0 us | 12.4 us | FF_STARTUP | startup |
-| Trip search against static trip | 20 mV | 0.76 mV | SS_SEARCH | FF_SEARCH | trip_search |
-| Trip sigma, 30 mismatch samples | 12 mV | 8.88 mV | | | trip_static |
-| Highest gate voltage, any bench | 5.5 V | 5.04 V | 5.06 V | FF_GATE | all rail benches |
-| Highest junction voltage, any bench | 10.5 V | 5.04 V | 5.06 V | FF_JUNCTION | all rail benches |
+| Start-up to the window, 300 uA | 20 us | 6.0 us | 12.4 us | 3.5 us | startup |
+| Trip search against static trip | 20 mV | 0.76 mV | 0.53 mV | 0.64 mV | trip_search |
+| Trip sigma, 30 mismatch samples | 12 mV | 8.88 mV | 8.81 mV | 9.03 mV | trip_static |
+| Mean output in modes 10 and 11, 100 uA | none | 4.975, 4.979 V | 4.971, 4.971 V | 4.979, 4.980 V | test_modes |
+| Highest gate voltage, any bench | 5.5 V | 5.04 V | 5.06 V | 5.08 V | all rail benches |
+| Highest junction voltage, any bench | 10.5 V | 5.04 V | 5.06 V | 5.08 V | all rail benches |
 
 The trip sigma is the schematic's. The specification holds it on the extracted core, which is
 not drawn yet, so that row stays open. The stretch row for trip yield needs the model, which is
