@@ -94,6 +94,9 @@ class Ngspice:
             self.log.write(line)
             if line.strip() == marker:
                 return lines
+            # stop at the first simulator error, so that no stale vector is read as a decision
+            if "error" in line.lower():
+                raise SearchError(f"ngspice: {line.strip()}")
             lines.append(line.strip())
         raise SearchError(f"ngspice ended during: {'; '.join(commands)}")
 

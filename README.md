@@ -63,7 +63,7 @@ Run the tests, then the whole sign-off:
     make check
 
 `make check` runs pytest on the measurement code and then `signoff run signoff/kahlift.toml`.
-A whole sign-off run takes about half an hour on 8 cores.
+A whole sign-off run took 23 minutes on 8 cores in CI.
 
 ## Ports
 
