@@ -9,7 +9,7 @@ import numpy as np
 
 from . import waveform
 from .rawfile import read_raw
-from .stress import stress_figures
+from .stress import run_stress, worst
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
           "f": 1e-15}
@@ -70,14 +70,20 @@ def top_swing(waves):
     return float(np.max(np.abs(waves["v(xdut.xpump.topb)"] - waves["v(xdut.xpump.topa)"])))
 
 
+def cycle_window(waves, parameters, begin, end, plate="xdut.bota"):
+    """First and last cycle start inside [begin, end], from one bottom plate's rising edges."""
+    (vdd,) = need(parameters, "vdd")
+    rising, _ = edges(waves, plate, vdd / 2)
+    return waveform.window_cycles(waveform.cycle_starts(rising, CLOCK_PERIOD), begin, end)
+
+
 def regulation_figures(waves, parameters, begin, end):
     """Mean, ripple, efficiency, supply current, burst length and skew over whole skip cycles."""
     (vdd,) = need(parameters, "vdd")
     time, vout = waves["time"], waves["v(vout)"]
     bota_rise, bota_fall = edges(waves, "xdut.bota", vdd / 2)
     botb_rise, botb_fall = edges(waves, "xdut.botb", vdd / 2)
-    starts = waveform.cycle_starts(bota_rise, CLOCK_PERIOD)
-    first, last = waveform.window_cycles(starts, begin, end)
+    first, last = cycle_window(waves, parameters, begin, end)
 
     supply_in = -waves["i(vvin)"] * waves["v(vin)"] - waves["i(vvdd)"] * waves["v(vdd)"]
     supply_current = -waves["i(vvin)"] - waves["i(vvdd)"]
@@ -101,10 +107,7 @@ def regulation_figures(waves, parameters, begin, end):
 
 
 def settled_mean(waves, parameters, begin, end, plate="xdut.bota"):
-    (vdd,) = need(parameters, "vdd")
-    rising, _ = edges(waves, plate, vdd / 2)
-    starts = waveform.cycle_starts(rising, CLOCK_PERIOD)
-    first, last = waveform.window_cycles(starts, begin, end)
+    first, last = cycle_window(waves, parameters, begin, end, plate)
     return waveform.interval_mean(waves["time"], waves["v(vout)"], first, last)
 
 
@@ -177,12 +180,12 @@ def main(argv=None):
     parameters = deck_parameters(deck)
     print(f"post: {arguments.bench} in {arguments.folder}", flush=True)
     figures, runs = BENCHES[arguments.bench](arguments.folder, parameters)
-    search = [arguments.folder, os.getcwd()]
-    vgate, gate_device, vjunction, junction_device = stress_figures(deck, runs, search)
+    stress = run_stress(deck, runs, [arguments.folder, os.getcwd()])
+    vgate, gate_device, vjunction, junction_device = worst(stress)
     figures["vgate_max_v"] = vgate
     figures["vjunction_max_v"] = vjunction
     print(f"worst gate stress on {gate_device}, worst junction on {junction_device}")
-    rail_gate, rail_device, _, _ = stress_figures(deck, runs, search, "xdut.")
+    rail_gate, rail_device, _, _ = worst(stress, "xdut.")
     figures["vgate_rail_max_v"] = rail_gate
     print(f"worst gate stress inside the rail on {rail_device}")
     figures["top_swing_max_v"] = max(top_swing(waves) for waves in runs)

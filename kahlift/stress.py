@@ -37,28 +37,24 @@ def device_stress(devices, waves):
     return result
 
 
-def worst(stress):
-    """Return (vgate_max, gate device, vjunction_max, junction device)."""
-    if not stress:
-        raise StressError("no g5v0d10v5 device found")
-    gate_device = max(stress, key=lambda path: stress[path][0])
-    junction_device = max(stress, key=lambda path: stress[path][1])
+def worst(stress, prefix=""):
+    """Return (vgate_max, gate device, vjunction_max, junction device) of the devices under prefix."""
+    paths = [path for path in stress if path.startswith(prefix)]
+    if not paths:
+        raise StressError(f"no g5v0d10v5 device found under '{prefix}'")
+    gate_device = max(paths, key=lambda path: stress[path][0])
+    junction_device = max(paths, key=lambda path: stress[path][1])
     return stress[gate_device][0], gate_device, stress[junction_device][1], junction_device
 
 
-def stress_figures(deck, wave_sets, search=(), prefix=""):
-    """Worst gate and junction voltage over every run of a deck, of the devices under prefix."""
-    devices = [device for device in high_voltage_devices(deck, search) if device[0].startswith(prefix)]
-    best = None
+def run_stress(deck, wave_sets, search=()):
+    """Per-device gate and junction maxima over every run of a deck."""
+    devices = high_voltage_devices(deck, search)
+    merged = {}
     for waves in wave_sets:
-        figures = worst(device_stress(devices, waves))
-        if best is None:
-            best = list(figures)
-        else:
-            if figures[0] > best[0]:
-                best[0:2] = figures[0:2]
-            if figures[2] > best[2]:
-                best[2:4] = figures[2:4]
-    if best is None:
+        for path, (gate, junction, _, _) in device_stress(devices, waves).items():
+            previous = merged.get(path, (0.0, 0.0))
+            merged[path] = (max(gate, previous[0]), max(junction, previous[1]))
+    if not merged:
         raise StressError("no waveforms to judge")
-    return best
+    return merged

@@ -6,7 +6,7 @@ import sys
 
 from .netlist import high_voltage_devices, save_list
 from .rawfile import read_raw
-from .stress import stress_figures
+from .stress import run_stress, worst
 
 SEARCH_LOW = 4.87
 SEARCH_HIGH = 5.07
@@ -163,7 +163,7 @@ def main():
         spice.close()
 
     waves = read_raw(os.path.join(folder, "search.raw"))
-    vgate, gate_device, vjunction, junction_device = stress_figures(deck, [waves], [root])
+    vgate, gate_device, vjunction, junction_device = worst(run_stress(deck, [waves], [root]))
     print(f"worst gate stress on {gate_device}, worst junction on {junction_device}")
     print(f"static_trip_mv = {1e3 * trip:.6g}")
     print(f"search_trip_mv = {1e3 * found:.6g}")

@@ -90,15 +90,24 @@ def test_missing_node_fails():
 
 
 def test_prefix_keeps_the_rail_devices(tmp_path):
-    from kahlift.stress import stress_figures
+    from kahlift.stress import run_stress
     from helpers import write_raw
     top = write(tmp_path, NETLIST + "xdut a b 0 outer\nxload c c 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1\n")
     raw = tmp_path / "a.raw"
     values = {"a": 6.0, "b": 1.0, "c": 7.0, "xdut.x1.mid": 0.0, "xdut.x2.mid": 0.0}
     waves = waves_for(values)
     write_raw(raw, waves)
-    everything = stress_figures(top, [waves])
-    rail = stress_figures(top, [waves], prefix="xdut.")
-    assert everything[0:2] == [pytest.approx(7.0), "xload"]
+    stress = run_stress(top, [waves])
+    everything = worst(stress)
+    rail = worst(stress, "xdut.")
+    assert everything[0:2] == (pytest.approx(7.0), "xload")
     assert rail[0] == pytest.approx(6.0)
     assert rail[1].startswith("xdut.")
+
+
+@pytest.mark.parametrize("order", [(3.0, 6.0), (6.0, 3.0)])
+def test_runs_merge_to_the_worst(tmp_path, order):
+    from kahlift.stress import run_stress
+    top = write(tmp_path, "* deck\nxn d g 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1\n")
+    runs = [waves_for({"d": 0.0, "g": gate}) for gate in order]
+    assert run_stress(top, runs)["xn"][0] == pytest.approx(6.0)
