@@ -70,10 +70,8 @@ def top_swing(waves):
     return float(np.max(np.abs(waves["v(xdut.xpump.topb)"] - waves["v(xdut.xpump.topa)"])))
 
 
-def cycle_window(waves, parameters, begin, end, plate="xdut.bota"):
+def cycle_window(rising, begin, end):
     """First and last cycle start inside [begin, end], from one bottom plate's rising edges."""
-    (vdd,) = need(parameters, "vdd")
-    rising, _ = edges(waves, plate, vdd / 2)
     return waveform.window_cycles(waveform.cycle_starts(rising, CLOCK_PERIOD), begin, end)
 
 
@@ -83,7 +81,7 @@ def regulation_figures(waves, parameters, begin, end):
     time, vout = waves["time"], waves["v(vout)"]
     bota_rise, bota_fall = edges(waves, "xdut.bota", vdd / 2)
     botb_rise, botb_fall = edges(waves, "xdut.botb", vdd / 2)
-    first, last = cycle_window(waves, parameters, begin, end)
+    first, last = cycle_window(bota_rise, begin, end)
 
     supply_in = -waves["i(vvin)"] * waves["v(vin)"] - waves["i(vvdd)"] * waves["v(vdd)"]
     supply_current = -waves["i(vvin)"] - waves["i(vvdd)"]
@@ -107,7 +105,9 @@ def regulation_figures(waves, parameters, begin, end):
 
 
 def settled_mean(waves, parameters, begin, end, plate="xdut.bota"):
-    first, last = cycle_window(waves, parameters, begin, end, plate)
+    (vdd,) = need(parameters, "vdd")
+    rising, _ = edges(waves, plate, vdd / 2)
+    first, last = cycle_window(rising, begin, end)
     return waveform.interval_mean(waves["time"], waves["v(vout)"], first, last)
 
 

@@ -91,12 +91,8 @@ def test_missing_node_fails():
 
 def test_prefix_keeps_the_rail_devices(tmp_path):
     from kahlift.stress import run_stress
-    from helpers import write_raw
     top = write(tmp_path, NETLIST + "xdut a b 0 outer\nxload c c 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1\n")
-    raw = tmp_path / "a.raw"
-    values = {"a": 6.0, "b": 1.0, "c": 7.0, "xdut.x1.mid": 0.0, "xdut.x2.mid": 0.0}
-    waves = waves_for(values)
-    write_raw(raw, waves)
+    waves = waves_for({"a": 6.0, "b": 1.0, "c": 7.0, "xdut.x1.mid": 0.0, "xdut.x2.mid": 0.0})
     stress = run_stress(top, [waves])
     everything = worst(stress)
     rail = worst(stress, "xdut.")

@@ -18,7 +18,7 @@ def test_stepped_source_is_followed(tmp_path):
     spice.run("alter vforce dc = 2", "stop when time = 12u", "resume")
     second = spice.value("level", "let level = v(o)[length(v(o))-1]")
     spice.close()
-    # five time constants after each step
+    # at least five time constants after each step
     assert first == pytest.approx(1.0, abs=0.01)
     assert second == pytest.approx(2.0, abs=0.01)
 
