@@ -12,7 +12,7 @@ CORNERS ?= tt:tt:1.8:3.3:27 ss_cold:ss:1.62:3.0:-40 ff_hot:ff:1.98:3.6:125
 PDK_ROOT ?= /opt/pdk
 CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 RAIL_NETLISTS := spice/kahlift.spice spice/pump.spice spice/phase_gen.spice spice/level_up.spice \
-	spice/level_down.spice spice/divider.spice spice/comparator.spice spice/test_mux.spice \
+	spice/level_down.spice spice/sense.spice spice/test_mux.spice \
 	$(BUILD)/ctrl/ctrl.spice benches/include/load.spice
 IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1 $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
 

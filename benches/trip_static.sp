@@ -16,8 +16,8 @@ vforce force 0 4.97
 rforce force vout 10
 
 * sense path as in the rail, mux held off
-xdivider vout tapi 0 divider
-xcomparator vin 0 tapi vref ibias aboveh comparator
+xsense vout vin 0 vref ibias tapi aboveh sense
+cwire tapi 0 25f
 xshift vdd vin 0 aboveh above level_down
 xmux vin 0 tapi tap 0 vin test_mux
 rtap tap 0 1g

@@ -15,8 +15,7 @@ xphase VIN VSS CKH ENAH ENBH BOTA BOTB phase_gen
 xpump VIN VOUT BOTA BOTB VSS pump
 
 * sense path
-xdivider VOUT TAPI VSS divider
-xcomparator VIN VSS TAPI VREF IBIAS ABOVEH comparator
+xsense VOUT VIN VSS VREF IBIAS TAPI ABOVEH sense
 xshift_above VDD VIN VSS ABOVEH ABOVE level_down
 xmux VIN VSS TAPI TAP MUXH MUXHB test_mux
 
@@ -30,4 +29,5 @@ cw_muxhb MUXHB VSS 15f
 cw_aboveh ABOVEH VSS 15f
 cw_above ABOVE VSS 10f
 cw_tap TAP VSS 50f
+cw_tapi TAPI VSS 25f
 .ends kahlift
