@@ -5,31 +5,45 @@ BUILD := build
 YOSYS ?= yosys
 PYTHON ?= python3
 NGSPICE ?= ngspice
+CONFIGS := signoff/sense.toml signoff/kahlift.toml
 
 # Corners as name:process:VDD:VIN:temperature
 CORNERS ?= tt:tt:1.8:3.3:27 ss_cold:ss:1.62:3.0:-40 ff_hot:ff:1.98:3.6:125
 
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 RAIL_NETLISTS := spice/kahlift.spice spice/pump.spice spice/phase_gen.spice spice/level_up.spice \
 	spice/level_down.spice spice/sense.spice spice/test_mux.spice \
 	$(BUILD)/ctrl/ctrl.spice benches/include/load.spice
 IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1 $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
 
-.PHONY: all ctrl bench check test signoff main logic logic_gates level_shift ctrl_tran clean
+.PHONY: all setup ctrl bench layout picture crossings check test signoff main logic logic_gates level_shift ctrl_tran clean
 
-all: ctrl bench
+all: setup ctrl layout bench
 
-# Run the tests, then the whole sign-off
+# Install the Python packages that the scripts and tests import
+setup: $(BUILD)/setup.stamp
+
+$(BUILD)/setup.stamp: requirements.txt
+	@mkdir -p $(BUILD)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@touch $@
+
+# Run the tests, then the whole sign-off of both configurations
 check: all
 	$(PYTHON) -m pytest -q
-	signoff run signoff/kahlift.toml
+	status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	exit $$status
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q
 
 signoff: all
-	signoff run signoff/kahlift.toml
+	status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	exit $$status
 
 # Run the whole rail at typical, start-up through the load step
 main: all
@@ -45,14 +59,32 @@ $(BUILD)/bench/stress_save.spice: benches/include/rail.spice $(RAIL_NETLISTS) ka
 # Synthesise and netlist the control logic
 ctrl: $(BUILD)/ctrl/ctrl.spice
 
-$(BUILD)/ctrl/ctrl.json: rtl/ctrl.sv scripts/synth_ctrl.ys
+$(BUILD)/ctrl/ctrl.json: rtl/ctrl.sv scripts/synth_ctrl.tcl
 	@mkdir -p $(BUILD)/ctrl
 	@echo "synthesising ctrl with yosys"
-	TMPDIR=/tmp $(YOSYS) -q -l $(BUILD)/ctrl/yosys.log -s scripts/synth_ctrl.ys
+	TMPDIR=/tmp $(YOSYS) -q -l $(BUILD)/ctrl/yosys.log -c scripts/synth_ctrl.tcl
 	@echo "synthesis log in $(BUILD)/ctrl/yosys.log"
 
 $(BUILD)/ctrl/ctrl.spice: $(BUILD)/ctrl/ctrl.json scripts/netlist_ctrl.py
 	$(PYTHON) scripts/netlist_ctrl.py $< $@ --cells $(BUILD)/ctrl/ctrl_cells.spice
+
+# Draw the sense core
+layout: $(BUILD)/gds/sense.gds
+
+$(BUILD)/gds/sense.gds: layout/sense.py
+	@mkdir -p $(BUILD)/gds
+	$(PYTHON) layout/sense.py $@
+
+# Draw the picture of the sense core for the documents
+picture: doc/img/sense_layout.png
+
+doc/img/sense_layout.png: $(BUILD)/gds/sense.gds layout/picture.py
+	@mkdir -p doc/img
+	$(PYTHON) layout/picture.py $< $@
+
+# Run each block's shortest bench at the crossings and write the table
+crossings: ctrl
+	$(PYTHON) scripts/crossings.py doc/crossings.md
 
 # Run the testbench in Icarus on the RTL and on the synthesised gates
 logic:

@@ -10,6 +10,11 @@ HIGH_VOLTAGE_DEVICES = {
 }
 
 
+def is_junction(model):
+    """Kit diodes, drawn or parasitic, whose first two nodes are anode and cathode."""
+    return model.startswith("sky130_fd_pr__") and "diode" in model
+
+
 class NetlistError(ValueError):
     pass
 
@@ -109,7 +114,8 @@ def read_hierarchy(files, search=()):
 
 
 def high_voltage_devices(files, search=()):
-    """List every g5v0d10v5 device as (path, kind, {d, g, s, b: flat node name})."""
+    """List every g5v0d10v5 device as (path, kind, {d, g, s, b: flat node name}) and every kit
+    diode as (path, "d", {a, c: flat node name})."""
     subcircuits, top = read_hierarchy(files, search)
     devices = []
 
@@ -120,6 +126,10 @@ def high_voltage_devices(files, search=()):
                 if len(flat) != 4:
                     raise NetlistError(f"{prefix}{name}: a MOSFET needs four nodes")
                 devices.append((prefix + name, HIGH_VOLTAGE_DEVICES[model], dict(zip("dgsb", flat))))
+            elif is_junction(model):
+                if len(flat) != 2:
+                    raise NetlistError(f"{prefix}{name}: a diode needs two nodes")
+                devices.append((prefix + name, "d", dict(zip("ac", flat))))
             elif model in subcircuits:
                 ports, body = subcircuits[model]
                 if len(ports) != len(flat):

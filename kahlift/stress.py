@@ -21,19 +21,31 @@ def _node(waves, node, length):
 def device_stress(devices, waves):
     """Return per-device (gate max, junction max, worst gate pair, worst junction pair) in volts.
 
-    The gate figure is the largest |Vg - Vx| for x in drain, source and body; the junction figure
-    is the largest reverse bias of the drain or source junction to the body."""
+    The gate figure is the largest |Vg - Vx| for x in drain, source and body. The junction figure
+    is the largest reverse bias of the drain or source junction to the body, of a PMOS n-well to
+    the grounded substrate, and of a kit diode (cathode above anode)."""
     length = len(waves["time"])
     result = {}
     for path, kind, terminals in devices:
         volts = {terminal: _node(waves, node, length) for terminal, node in terminals.items()}
+
+        # judge a diode by its reverse bias
+        if kind == "d":
+            reverse = max(0.0, float(np.max(volts["c"] - volts["a"])))
+            result[path] = (0.0, reverse, "", "ca")
+            continue
+
         gate = {other: np.max(np.abs(volts["g"] - volts[other])) for other in "dsb"}
         sign = 1.0 if kind == "n" else -1.0
         junction = {side: max(0.0, np.max(sign * (volts[side] - volts["b"]))) for side in "ds"}
+
+        # add the n-well to the grounded substrate
+        if kind == "p":
+            junction["w"] = max(0.0, float(np.max(volts["b"])))
         gate_side = max(gate, key=gate.get)
         junction_side = max(junction, key=junction.get)
         result[path] = (float(gate[gate_side]), float(junction[junction_side]),
-                        "g" + gate_side, junction_side + "b")
+                        "g" + gate_side, "well" if junction_side == "w" else junction_side + "b")
     return result
 
 

@@ -3,11 +3,12 @@
 
 import argparse
 import json
+import os
 import re
 import sys
 from pathlib import Path
 
-KIT_SPICE = Path("/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+CELL_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SUBCKT_PORTS = ["VDD", "VSS", "CLK", "RESET_N", "ABOVE", "TEST1", "TEST0",
                 "GCLK", "EN_A", "EN_B", "MUX_EN", "CMP"]
 SUPPLY_PINS = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
@@ -25,6 +26,17 @@ def pin_name(port, index, width):
     if width > 1:
         return f"{port.upper()}{index}"
     return port.upper()
+
+
+def kit_spice():
+    """The hd cell netlist under PDK_ROOT, or a clear stop when the kit is not there."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        sys.exit("netlist_ctrl: PDK_ROOT is not set")
+    path = Path(root) / CELL_SPICE
+    if not path.is_file():
+        sys.exit(f"netlist_ctrl: no sky130_fd_sc_hd netlist under PDK_ROOT={root} (looked for {path})")
+    return path
 
 
 def read_kit_cells(path):
@@ -94,8 +106,9 @@ def main():
         sys.exit(f"netlist_ctrl: ports {rtl_pins} do not match {expected}")
 
     # Load the kit's cell subcircuits
-    log(f"reading {KIT_SPICE}")
-    kit = read_kit_cells(KIT_SPICE)
+    path = kit_spice()
+    log(f"reading {path}")
+    kit = read_kit_cells(path)
 
     # Write one instance line per cell
     instances = []

@@ -107,3 +107,37 @@ def test_runs_merge_to_the_worst(tmp_path, order):
     top = write(tmp_path, "* deck\nxn d g 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1\n")
     runs = [waves_for({"d": 0.0, "g": gate}) for gate in order]
     assert run_stress(top, runs)["xn"][0] == pytest.approx(6.0)
+
+
+def test_pmos_well_above_limit_is_reported():
+    devices = [("mp", "p", {"d": "top", "g": "top", "s": "top", "b": "well"})]
+    stress = device_stress(devices, waves_for({"top": 10.9, "well": [3.0, 6.0, 10.9, 6.0, 3.0]}))
+    assert stress["mp"][1] == pytest.approx(10.9)     # n-well to substrate, above 10.5 V
+    assert stress["mp"][1] > 10.5
+    assert stress["mp"][3] == "well"
+
+
+def test_deep_nwell_diode_reverse_bias(tmp_path):
+    top = write(tmp_path, "* deck\n"
+                "xdnw 0 deep sky130_fd_pr__model__parasitic__diode_ps2dn area=100 pj=40\n"
+                "xpre well out sky130_fd_pr__diode_pw2nd_11v0 area=10 pj=12\n")
+    devices = high_voltage_devices(top)
+    assert ("xdnw", "d", {"a": "0", "c": "deep"}) in devices
+    stress = device_stress(devices, waves_for({"deep": [0, 3.6, 11.0, 3.6, 3.6], "well": 3.6,
+                                               "out": [0, 3.0, 5.0, 7.0, 2.0]}))
+    assert stress["xdnw"][1] == pytest.approx(11.0)   # deep n-well above the substrate
+    assert stress["xdnw"][1] > 10.5
+    assert stress["xpre"][1] == pytest.approx(3.4)    # cathode 7.0 V over anode 3.6 V
+    assert worst(stress)[2:] == (pytest.approx(11.0), "xdnw")
+
+
+def test_forward_diode_is_not_reverse_stress(tmp_path):
+    top = write(tmp_path, "* deck\nxpre well out sky130_fd_pr__diode_pw2nd_11v0 area=10 pj=12\n")
+    stress = device_stress(high_voltage_devices(top), waves_for({"well": 3.6, "out": 2.8}))
+    assert stress["xpre"][1] == pytest.approx(0.0)
+
+
+def test_diode_with_three_nodes_fails(tmp_path):
+    top = write(tmp_path, "* deck\nxpre well out 0 sky130_fd_pr__diode_pw2nd_11v0 area=10\n")
+    with pytest.raises(NetlistError):
+        high_voltage_devices(top)
