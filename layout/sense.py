@@ -1,0 +1,501 @@
+"""Kahlift sense core layout"""
+
+import sys
+
+import gdstk
+
+# Layers, from the kit's KLayout layer properties
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+POLY_RES = (66, 13)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+HVI = (75, 20)
+HVNTM = (125, 20)
+RPM = (86, 20)
+BOUNDARY = (235, 4)
+
+# Routing
+TRACK = 0.6
+TRACK_WIDTH = 0.3
+STUB = 0.26
+SPINE_PITCH = 0.8
+SPINE_WIDTH = 0.4
+
+# Nets carried on the met3 spine, in column order from the left
+SPINE = ["VSS", "VIN", "IBIAS", "PBIAS", "TAIL", "DIODE", "PRE", "STAGE", "KG",
+         "VREF", "OUT", "TAPI", "VOUT"]
+
+# Divider: units above the tap, and the row positions of the seven below it
+UPPER_UNITS = 22
+LOWER_POSITIONS = (3, 7, 11, 15, 19, 23, 27)
+UNIT_LENGTH = 103.5
+UNIT_PITCH = 1.8
+
+# The leaker stack nodes carry femtoamps, so each one gets a met1 plate (width,
+# height) of about 1.7 fF. Without it the supply ramp couples them volts above VIN.
+STACK_NODES = ("KR1", "KR2", "KS1", "KS2", "KS3")
+STACK_PLATE = (8.0, 2.0)
+
+cell = gdstk.Cell("sense")
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def box(layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def label(layer, text, x, y):
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=layer[1]))
+
+
+def cut_row(layer, size, pitch, x0, x1, y0):
+    count = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
+    start = (x0 + x1) / 2 - ((count - 1) * pitch + size) / 2
+    for index in range(count):
+        left = start + index * pitch
+        box(layer, left, y0, left + size, y0 + size)
+
+
+def cut_column(layer, size, pitch, x0, y0, y1):
+    count = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
+    start = (y0 + y1) / 2 - ((count - 1) * pitch + size) / 2
+    for index in range(count):
+        bottom = start + index * pitch
+        box(layer, x0, bottom, x0 + size, bottom + size)
+
+
+def via_stack(x, y, low, high):
+    """Stack vias from metal `low` up to metal `high` (1 is met1) centred on x, y."""
+    pads = {1: (MET1, 0.13, 0.16), 2: (MET2, 0.185, 0.185), 3: (MET3, 0.2, 0.2), 4: (MET4, 0.2, 0.2)}
+    cuts = {1: (VIA1, 0.075), 2: (VIA2, 0.1), 3: (VIA3, 0.1)}
+    for level in range(low, high + 1):
+        layer, half_x, half_y = pads[level]
+        box(layer, x - half_x, y - half_y, x + half_x, y + half_y)
+    for level in range(low, high):
+        layer, half = cuts[level]
+        box(layer, x - half, y - half, x + half, y + half)
+
+
+def tap_ring(x0, y0, x1, y1, implant):
+    for a, b, c, d in ((x0, y0, x1, y0 + 0.29), (x0, y1 - 0.29, x1, y1),
+                       (x0, y0, x0 + 0.29, y1), (x1 - 0.29, y0, x1, y1)):
+        box(TAP, a, b, c, d)
+        across = 0.06 if c - a < 1 else 0.0
+        along = 0.06 if d - b < 1 else 0.0
+        box(LI, a + across, b + along, c - across, d - along)
+        box(implant, a - 0.125, b - 0.125, c + 0.125, d + 0.125)
+    cut_row(LICON, 0.17, 0.5, x0 + 0.5, x1 - 0.5, y0 + 0.06)
+    cut_row(LICON, 0.17, 0.5, x0 + 0.5, x1 - 0.5, y1 - 0.23)
+    cut_column(LICON, 0.17, 0.5, x0 + 0.06, y0 + 0.5, y1 - 0.5)
+    cut_column(LICON, 0.17, 0.5, x1 - 0.23, y0 + 0.5, y1 - 0.5)
+
+    # tie the top-left corner up to met1
+    box(MCON, x0 + 0.06, y1 - 0.23, x0 + 0.23, y1 - 0.06)
+    box(MET1, x0 + 0.015, y1 - 0.29, x0 + 0.275, y1)
+    return (x0 + 0.145, y1 - 0.145)
+
+
+class Device:
+    """A g5v0d10v5 transistor on its own diffusion, with the gate contact on the near side."""
+
+    def __init__(self, left, gate, right, w, l, gate_shift=0.0):
+        self.left, self.gate, self.right = left, gate, right
+        self.w, self.l = w, l
+        self.gate_shift = gate_shift
+        self.width = l + 0.58
+        self.x = 0.0
+
+    def gate_x(self):
+        return self.x + 0.29 + self.l / 2 + self.gate_shift
+
+    def terminals(self):
+        return ((self.x + 0.145, self.left), (self.x + self.l + 0.435, self.right))
+
+    def draw(self, base, flipped):
+        """Draw with the diffusion edge next to the gate contact at y = base.
+
+        Returns the pins as (x, anchor y, net, +1 for a stub going up or -1 for down)."""
+        sign = -1 if flipped else 1
+        x, w, l = self.x, self.w, self.l
+
+        def local(layer, x0, y0, x1, y1):
+            box(layer, x + x0, base + sign * y0, x + x1, base + sign * y1)
+
+        # diffusion and gate, with 0.29 um source and drain as in the schematic's ad and as
+        local(DIFF, 0, 0, l + 0.58, w)
+        local(POLY, 0.29, -0.485, 0.29 + l, w + 0.2)
+
+        # gate contact
+        li_left, li_right = 0.44, l + 0.14
+        count = max(1, int((li_right - li_left - 0.33) / 0.34 + 1e-6) + 1)
+        start = (li_left + li_right) / 2 - ((count - 1) * 0.34 + 0.17) / 2
+        for index in range(count):
+            left = start + index * 0.34
+            local(LICON, left, -0.405, left + 0.17, -0.235)
+        local(LI, li_left, -0.485, li_right, -0.155)
+        local(NPC, start - 0.1, -0.505, start + (count - 1) * 0.34 + 0.27, -0.135)
+        centre = self.gate_x() - x
+        local(MCON, centre - 0.085, -0.405, centre + 0.085, -0.235)
+        local(MET1, centre - 0.13, -0.465, centre + 0.13, -0.175)
+        pins = [(x + centre, base - sign * 0.32, self.gate, -sign)]
+
+        # source and drain contacts
+        count = max(1, int((w - 0.29) / 0.34 + 1e-6) + 1)
+        first = w / 2 - ((count - 1) * 0.34 + 0.17) / 2
+        last = first + (count - 1) * 0.34 + 0.17
+        mcon_count = max(1, int((last - first - 0.01) / 0.36 + 1e-6) + 1)
+        mcon_first = (first + last) / 2 - ((mcon_count - 1) * 0.36 + 0.17) / 2
+        mcon_last = mcon_first + (mcon_count - 1) * 0.36 + 0.17
+        for offset, net in ((0.0, self.left), (l + 0.29, self.right)):
+            for index in range(count):
+                bottom = first + index * 0.34
+                local(LICON, offset + 0.06, bottom, offset + 0.23, bottom + 0.17)
+            local(LI, offset + 0.06, first - 0.08, offset + 0.23, last + 0.08)
+            for index in range(mcon_count):
+                bottom = mcon_first + index * 0.36
+                local(MCON, offset + 0.06, bottom, offset + 0.23, bottom + 0.17)
+            local(MET1, offset + 0.015, mcon_first - 0.06, offset + 0.275, mcon_last + 0.06)
+            pins.append((x + offset + 0.145, base + sign * (mcon_last - 0.1), net, sign))
+        return pins
+
+
+class Channel:
+    """Horizontal met2 tracks, reached by met1 stubs from above and below."""
+
+    def __init__(self):
+        self.pins = []
+        self.tracks = {}
+        self.height = 0.2
+
+    def plan(self, spine_x):
+        """Give each net one track; spine nets run on to their spine column."""
+        spans = {}
+        for x, _, net, _ in self.pins:
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+        for net, (low, high) in spans.items():
+            if net in SPINE:
+                spans[net] = (low, max(high, spine_x[net]))
+        ends = []
+        for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
+            index = next((i for i, end in enumerate(ends) if end + 0.6 <= low), len(ends))
+            if index == len(ends):
+                ends.append(high)
+            ends[index] = high
+            self.tracks[net] = (index, low, high)
+        self.height = len(ends) * TRACK + 0.2
+
+    def draw(self, bottom, spine_x, spine_ends):
+        # tracks
+        for net, (index, low, high) in self.tracks.items():
+            y = bottom + 0.4 + index * TRACK
+            box(MET2, low - 0.2, y - TRACK_WIDTH / 2, high + 0.2, y + TRACK_WIDTH / 2)
+            if net in SPINE:
+                via_stack(spine_x[net], y, 2, 3)
+                spine_ends.setdefault(net, []).append(y)
+            else:
+                label(MET2, net, (low + high) / 2, y)
+
+        # stubs
+        stubs = []
+        for x, anchor, net, _ in self.pins:
+            y = bottom + 0.4 + self.tracks[net][0] * TRACK
+            box(MET1, x - STUB / 2, anchor, x + STUB / 2, y)
+            via_stack(x, y, 1, 2)
+            stubs.append((x, min(anchor, y), max(anchor, y), net))
+
+        # refuse stubs that would short
+        for index, (x, low, high, net) in enumerate(stubs):
+            for other_x, other_low, other_high, other_net in stubs[index + 1:]:
+                if net != other_net and abs(x - other_x) < STUB + 0.2 and low < other_high and other_low < high:
+                    raise SystemExit(f"stubs of {net} and {other_net} collide at x = {x:.3f}")
+
+
+class Group:
+    """Transistor rows inside one guard ring, listed from the bottom up as (devices, flipped).
+
+    A flipped row has its gate contacts on top. One channel runs below each row and
+    one above the last, so two rows facing each other share the channel between them."""
+
+    def __init__(self, rows, kind, ring_net, x0):
+        self.rows, self.kind, self.ring_net, self.x0 = rows, kind, ring_net, x0
+        for devices, _ in rows:
+            x = x0 + 0.67
+            for device in devices:
+                device.x = x
+                x += device.width + 0.6
+        self.right = max(d.x + d.width for devices, _ in rows for d in devices) + 0.67
+        self.channels = [Channel() for _ in range(len(rows) + 1)]
+
+        # collect pins by x to plan the tracks before anything has a height
+        for index, (devices, flipped) in enumerate(rows):
+            gate_channel = self.channels[index + 1 if flipped else index]
+            diffusion_channel = self.channels[index if flipped else index + 1]
+            for device in devices:
+                gate_channel.pins.append((device.gate_x(), None, device.gate, None))
+                for x, net in device.terminals():
+                    if net not in STACK_NODES:
+                        diffusion_channel.pins.append((x, None, net, None))
+        self.channels[-1].pins.append((x0 + 0.145, None, ring_net, None))
+
+    def plan(self, spine_x):
+        for channel in self.channels:
+            channel.plan(spine_x)
+
+    def draw(self, bottom, spine_x, spine_ends):
+        """Stack the channels, ring and rows from y = bottom and return the top edge."""
+        for channel in self.channels:
+            channel.pins = []
+        channel_bottoms = [bottom]
+        y = bottom + self.channels[0].height + 0.3
+        ring_bottom = y
+        y += 0.67
+        plates = {}
+        for index, (devices, flipped) in enumerate(self.rows):
+            tallest = max(d.w for d in devices)
+            beyond = 2.6 if any(d.left in STACK_NODES or d.right in STACK_NODES for d in devices) else 0.2
+            if flipped:
+                base = y + beyond + tallest
+                y = base + 0.485
+            else:
+                base = y + 0.485
+                y = base + tallest + beyond
+            for device in devices:
+                for x, anchor, net, side in device.draw(base, flipped):
+                    if net in STACK_NODES:
+                        plates.setdefault(net, []).append((x, anchor, base, flipped, tallest))
+                    else:
+                        self.channels[index + (1 if side > 0 else 0)].pins.append((x, anchor, net, side))
+            self.implant(devices, base, flipped, tallest)
+            if index < len(self.rows) - 1:
+                channel_bottoms.append(y + 0.3)
+                y += self.channels[index + 1].height + 0.6
+        ring_top = y + 0.67
+        channel_bottoms.append(ring_top + 0.3)
+        top = ring_top + 0.3 + self.channels[-1].height
+
+        # stack node plates
+        for net, pins in plates.items():
+            _, _, base, flipped, tallest = pins[0]
+            centre = sum(pin[0] for pin in pins) / len(pins)
+            sign = -1 if flipped else 1
+            near = base + sign * (tallest + 0.5)
+            far = near + sign * STACK_PLATE[1]
+            box(MET1, centre - STACK_PLATE[0] / 2, near, centre + STACK_PLATE[0] / 2, far)
+            for x, anchor, *_ in pins:
+                box(MET1, x - STUB / 2, anchor, x + STUB / 2, near + sign * 0.1)
+            label(MET1, net, centre, (near + far) / 2)
+
+        # guard ring and well
+        tie = tap_ring(self.x0, ring_bottom, self.right, ring_top, PSDM if self.kind == "n" else NSDM)
+        self.channels[-1].pins.append((*tie, self.ring_net, 1))
+        self.bounds = (self.x0 - 0.33, ring_bottom - 0.33, self.right + 0.33, ring_top + 0.33)
+        if self.kind == "p":
+            box(NWELL, *self.bounds)
+
+        for channel, channel_bottom in zip(self.channels, channel_bottoms):
+            channel.draw(channel_bottom, spine_x, spine_ends)
+        return top
+
+    def implant(self, devices, base, flipped, tallest):
+        left = min(d.x for d in devices)
+        right = max(d.x + d.width for d in devices)
+        sign = -1 if flipped else 1
+        far = base + sign * tallest
+        if self.kind == "n":
+            box(NSDM, left - 0.125, base - sign * 0.125, right + 0.125, far + sign * 0.125)
+            box(HVNTM, left - 0.185, base - sign * 0.185, right + 0.185, far + sign * 0.185)
+        else:
+            box(PSDM, left - 0.125, base - sign * 0.125, right + 0.125, far + sign * 0.125)
+
+
+def divider(x0, y0):
+    """Draw the res_high_po row with its dummies; return its two channels and its ring."""
+    positions = UPPER_UNITS + len(LOWER_POSITIONS) + 2
+    ends = []
+    upper = lower = 0
+    for position in range(positions):
+        if position == 0:
+            ends.append(("VOUT", "VOUT"))
+        elif position == positions - 1:
+            ends.append(("VSS", "VSS"))
+        elif position in LOWER_POSITIONS:
+            lower += 1
+            near = "TAPI" if lower == 1 else f"DN{lower - 1}"
+            far = "VSS" if lower == len(LOWER_POSITIONS) else f"DN{lower}"
+            ends.append((near, far) if lower % 2 else (far, near))
+        else:
+            upper += 1
+            near = "VOUT" if upper == 1 else f"UP{upper - 1}"
+            far = "TAPI" if upper == UPPER_UNITS else f"UP{upper}"
+            ends.append((near, far) if upper % 2 else (far, near))
+
+    # units, each with a 2.08 um head past its body for the 2 um contact slots
+    head = 2.08
+    top_channel, bottom_channel = Channel(), Channel()
+    first = x0 + 1.39
+    for position, (top_net, bottom_net) in enumerate(ends):
+        centre = first + position * UNIT_PITCH
+        box(POLY, centre - 0.5, y0 - head, centre + 0.5, y0 + UNIT_LENGTH + head)
+        box(POLY_RES, centre - 0.5, y0, centre + 0.5, y0 + UNIT_LENGTH)
+        for sign, edge, net, channel in ((1, y0 + UNIT_LENGTH, top_net, top_channel),
+                                         (-1, y0, bottom_net, bottom_channel)):
+            for slot in (-0.345, 0.155):
+                box(LICON, centre + slot, edge, centre + slot + 0.19, edge + sign * 2.0)
+            box(LI, centre - 0.5, edge - sign * 0.08, centre + 0.5, edge + sign * 2.08)
+            for row in range(4):
+                y = edge + sign * (0.4 + row * 0.4)
+                for column in (-0.335, 0.165):
+                    box(MCON, centre + column, y, centre + column + 0.17, y + sign * 0.17)
+            box(MET1, centre - 0.365, edge + sign * 0.34, centre + 0.365, edge + sign * 1.83)
+            channel.pins.append((centre, edge + sign * 1.7, net, sign))
+
+    # one marker over the whole row
+    last = first + (positions - 1) * UNIT_PITCH
+    box(RPM, first - 0.7, y0 - head - 0.2, last + 0.7, y0 + UNIT_LENGTH + head + 0.2)
+    box(NPC, first - 0.595, y0 - head - 0.095, last + 0.595, y0 + UNIT_LENGTH + head + 0.095)
+    box(PSDM, first - 1.05, y0 - head - 0.55, last + 1.05, y0 + UNIT_LENGTH + head + 0.55)
+
+    # guard ring to VSS
+    ring = (x0, y0 - head - 0.89, last + 1.39, y0 + UNIT_LENGTH + head + 0.89)
+    tie = tap_ring(*ring, PSDM)
+    top_channel.pins.append((*tie, "VSS", 1))
+    return top_channel, bottom_channel, ring
+
+
+def build():
+    # divider on the left
+    top_channel, bottom_channel, divider_ring = divider(0.0, 0.0)
+    x0 = divider_ring[2] + 2.5
+
+    # leaker stacks, each device on its own diffusion
+    leaker = Group([
+        ([Device("STAGE", "KG", "KS1", 0.42, 20, 5), Device("KS1", "KG", "KS2", 0.42, 20, 5),
+          Device("KS2", "KG", "KS3", 0.42, 20, 5), Device("KS3", "KG", "VSS", 0.42, 20, 5)], True),
+        ([Device("VIN", "VIN", "KR1", 0.42, 20, -5), Device("KR1", "VIN", "KR2", 0.42, 20, -5),
+          Device("KR2", "VIN", "KG", 0.42, 20, -5), Device("KG", "KG", "VSS", 0.42, 20, -5)], False),
+    ], "n", "VSS", x0)
+
+    # bias mirror and gain limit below, mirror load and output-stage unit in common centroid above
+    def nmos_dummy(w, gate_shift):
+        return Device("VSS", "VSS", "VSS", w, 8, gate_shift)
+
+    mirror = Group([
+        ([nmos_dummy(4, 1.5), Device("VSS", "IBIAS", "IBIAS", 4, 8, 1.5),
+          Device("VSS", "IBIAS", "PBIAS", 4, 8, 1.5), nmos_dummy(4, 1.5),
+          Device("VSS", "STAGE", "OUT", 0.42, 1), Device("DIODE", "VIN", "PRE", 0.42, 20, 3)], True),
+        ([nmos_dummy(1.2, -1.5), Device("VSS", "DIODE", "DIODE", 1.2, 8, -1.5),
+          Device("VSS", "DIODE", "PRE", 1.2, 8, -1.5), Device("VSS", "PRE", "STAGE", 1.2, 8, -1.5),
+          Device("VSS", "DIODE", "PRE", 1.2, 8, -1.5), Device("VSS", "DIODE", "DIODE", 1.2, 8, -1.5),
+          nmos_dummy(1.2, -1.5)], False),
+    ], "n", "VSS", x0)
+
+    # input pair, BAAB below ABBA, in its own well on TAIL
+    def a_unit(gate_shift):
+        return Device("TAIL", "TAPI", "DIODE", 5.6, 4, gate_shift)
+
+    def b_unit(gate_shift):
+        return Device("TAIL", "VREF", "PRE", 5.6, 4, gate_shift)
+
+    def tail_dummy(gate_shift):
+        return Device("TAIL", "TAIL", "TAIL", 5.6, 4, gate_shift)
+
+    pair = Group([
+        ([tail_dummy(1), b_unit(1), a_unit(1), a_unit(1), b_unit(1), tail_dummy(1)], True),
+        ([tail_dummy(-1), a_unit(-1), b_unit(-1), b_unit(-1), a_unit(-1), tail_dummy(-1)], False),
+    ], "p", "TAIL", x0)
+
+    # PMOS bias, tail and pull-up units in one row, then the output inverter's PMOS
+    def vin_unit(gate, drain):
+        return Device("VIN", gate, drain, 6, 4)
+
+    bias = Group([
+        ([vin_unit("VIN", "VIN"), vin_unit("PBIAS", "TAIL"), vin_unit("PBIAS", "TAIL"),
+          vin_unit("PBIAS", "PBIAS"), vin_unit("PBIAS", "STAGE"), vin_unit("PBIAS", "TAIL"),
+          vin_unit("PBIAS", "TAIL"), vin_unit("VIN", "VIN"), Device("VIN", "STAGE", "OUT", 0.42, 1)], False),
+    ], "p", "VIN", x0)
+
+    # plan every channel against the spine
+    groups = [leaker, mirror, pair, bias]
+    spine_left = max(group.right for group in groups) + 1.5
+    spine_x = {net: spine_left + index * SPINE_PITCH for index, net in enumerate(SPINE)}
+    for channel in (top_channel, bottom_channel):
+        channel.plan(spine_x)
+    for group in groups:
+        group.plan(spine_x)
+
+    # stack the groups from the divider's lower edge
+    spine_ends = {}
+    y = divider_ring[1] + 0.5
+    for group in groups:
+        y = group.draw(y, spine_x, spine_ends) + 1.6
+
+    # feed-forward MIM above the groups, 1.5 um clear of the spine
+    right = spine_left - SPINE_WIDTH / 2 - 1.5
+    capm = (right - 7.2, y + 2.6, right - 0.2, y + 9.6)
+    box(CAPM, *capm)
+    box(MET3, capm[0] - 0.2, y + 1.0, capm[2] + 0.2, capm[3] + 0.2)
+    for row in range(16):
+        for column in range(16):
+            x = capm[0] + 0.4 + column * 0.4
+            y_cut = capm[1] + 0.4 + row * 0.4
+            box(VIA3, x, y_cut, x + 0.2, y_cut + 0.2)
+    box(MET4, capm[0] + 0.2, capm[1] + 0.2, capm[2] - 0.2, capm[3] - 0.2)
+    mim_top = capm[3] + 0.2
+
+    # bottom plate (met3) to VOUT through met2
+    plate_y = y + 1.6
+    for column in range(6):
+        via_stack(capm[0] + 0.6 + column * 1.0, plate_y, 2, 3)
+    box(MET2, capm[0] + 0.4, plate_y - 0.25, spine_x["VOUT"] + 0.2, plate_y + 0.25)
+    via_stack(spine_x["VOUT"], plate_y, 2, 3)
+    spine_ends.setdefault("VOUT", []).append(plate_y)
+
+    # top plate (met4) to TAPI
+    tapi_y = (capm[1] + capm[3]) / 2
+    box(MET4, capm[2] - 1.0, tapi_y - 0.5, spine_x["TAPI"] + 0.3, tapi_y + 0.5)
+    box(VIA3, spine_x["TAPI"] - 0.1, tapi_y - 0.1, spine_x["TAPI"] + 0.1, tapi_y + 0.1)
+    spine_ends.setdefault("TAPI", []).append(tapi_y)
+
+    # divider channels below and above everything
+    bottom_channel.draw(divider_ring[1] - 0.6 - bottom_channel.height, spine_x, spine_ends)
+    top_channel.draw(max(divider_ring[3], mim_top, y) + 0.6, spine_x, spine_ends)
+
+    # spine, with every port and spine net labelled on it
+    for net, ys in spine_ends.items():
+        x = spine_x[net]
+        box(MET3, x - SPINE_WIDTH / 2, min(ys) - 0.3, x + SPINE_WIDTH / 2, max(ys) + 0.3)
+        label(MET3, net, x, max(ys))
+
+    # thick-oxide marker over every transistor
+    box(HVI, x0 - 0.93, leaker.bounds[1] - 0.6, max(g.bounds[2] for g in groups) + 0.6, bias.bounds[3] + 0.6)
+
+    extent = cell.bounding_box()
+    box(BOUNDARY, *extent[0], *extent[1])
+
+
+build()
+library = gdstk.Library("kahlift_sense")
+library.add(cell)
+library.write_gds(sys.argv[1])
+print(f"wrote {sys.argv[1]}")
