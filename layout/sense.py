@@ -36,9 +36,13 @@ STUB = 0.26
 SPINE_PITCH = 0.8
 SPINE_WIDTH = 0.4
 
-# Nets carried on the met3 spine, in column order from the left
-SPINE = ["VSS", "VIN", "IBIAS", "PBIAS", "TAIL", "DIODE", "PRE", "STAGE", "KG",
-         "VREF", "OUT", "TAPI", "VOUT"]
+# Nets carried on the met3 spine, in column order from the divider towards the groups
+SPINE = ["VOUT", "VSS", "VIN", "KG", "PBIAS", "OUT", "TAIL", "TAPI", "STAGE",
+         "DIODE", "PRE"]
+
+# High-impedance comparator nets. Their tracks and spine columns keep a free pitch
+# on each side, because coupling to neighbours would slow the loop.
+QUIET = ("TAIL", "TAPI", "DIODE", "PRE", "STAGE")
 
 # Divider: units above the tap, and the row positions of the seven below it
 UPPER_UNITS = 22
@@ -116,12 +120,18 @@ def tap_ring(x0, y0, x1, y1, implant):
 
 
 class Device:
-    """A g5v0d10v5 transistor on its own diffusion, with the gate contact on the near side."""
+    """A g5v0d10v5 transistor on its own diffusion, with the gate contact on the near side.
 
-    def __init__(self, left, gate, right, w, l, gate_shift=0.0):
+    With tie set, a met1 jumper joins the gate contact to the right terminal, and only
+    one of them gets a stub: tie="drain" keeps the gate's, tie="gate" keeps the terminal's."""
+
+    def __init__(self, left, gate, right, w, l, gate_shift=0.0, tie=None):
         self.left, self.gate, self.right = left, gate, right
         self.w, self.l = w, l
         self.gate_shift = gate_shift
+        self.tie = tie
+        if tie and gate != right:
+            raise SystemExit(f"cannot tie gate {gate} to terminal {right}")
         self.width = l + 0.58
         self.x = 0.0
 
@@ -129,7 +139,10 @@ class Device:
         return self.x + 0.29 + self.l / 2 + self.gate_shift
 
     def terminals(self):
-        return ((self.x + 0.145, self.left), (self.x + self.l + 0.435, self.right))
+        ends = [(self.x + 0.145, self.left)]
+        if self.tie != "drain":
+            ends.append((self.x + self.l + 0.435, self.right))
+        return ends
 
     def draw(self, base, flipped):
         """Draw with the diffusion edge next to the gate contact at y = base.
@@ -157,7 +170,7 @@ class Device:
         centre = self.gate_x() - x
         local(MCON, centre - 0.085, -0.405, centre + 0.085, -0.235)
         local(MET1, centre - 0.13, -0.465, centre + 0.13, -0.175)
-        pins = [(x + centre, base - sign * 0.32, self.gate, -sign)]
+        pins = [] if self.tie == "gate" else [(x + centre, base - sign * 0.32, self.gate, -sign)]
 
         # source and drain contacts
         count = max(1, int((w - 0.29) / 0.34 + 1e-6) + 1)
@@ -175,7 +188,13 @@ class Device:
                 bottom = mcon_first + index * 0.36
                 local(MCON, offset + 0.06, bottom, offset + 0.23, bottom + 0.17)
             local(MET1, offset + 0.015, mcon_first - 0.06, offset + 0.275, mcon_last + 0.06)
-            pins.append((x + offset + 0.145, base + sign * (mcon_last - 0.1), net, sign))
+            if offset == 0.0 or self.tie != "drain":
+                pins.append((x + offset + 0.145, base + sign * (mcon_last - 0.1), net, sign))
+
+        # jumper from the right terminal down the diffusion edge to the gate contact
+        if self.tie:
+            local(MET1, l + 0.305, -0.465, l + 0.565, mcon_first)
+            local(MET1, centre - 0.13, -0.465, l + 0.565, -0.175)
         return pins
 
 
@@ -195,20 +214,31 @@ class Channel:
             spans[net] = (min(low, x), max(high, x))
         for net, (low, high) in spans.items():
             if net in SPINE:
-                spans[net] = (low, max(high, spine_x[net]))
-        ends = []
+                spans[net] = (min(low, spine_x[net]), max(high, spine_x[net]))
+        ends, quiet = [], []
         for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
-            index = next((i for i, end in enumerate(ends) if end + 0.6 <= low), len(ends))
+            index = len(ends)
+            if net not in QUIET:
+                index = next((i for i, end in enumerate(ends) if end + 0.6 <= low and not quiet[i]), index)
             if index == len(ends):
                 ends.append(high)
+                quiet.append(net in QUIET)
             ends[index] = high
             self.tracks[net] = (index, low, high)
-        self.height = len(ends) * TRACK + 0.2
+
+        # leave one free pitch beside every quiet track
+        self.offsets = []
+        y = 0.4
+        for index in range(len(ends)):
+            if index:
+                y += 2 * TRACK if quiet[index] or quiet[index - 1] else TRACK
+            self.offsets.append(y)
+        self.height = y + 0.4 if ends else 0.2
 
     def draw(self, bottom, spine_x, spine_ends):
         # tracks
         for net, (index, low, high) in self.tracks.items():
-            y = bottom + 0.4 + index * TRACK
+            y = bottom + self.offsets[index]
             box(MET2, low - 0.2, y - TRACK_WIDTH / 2, high + 0.2, y + TRACK_WIDTH / 2)
             if net in SPINE:
                 via_stack(spine_x[net], y, 2, 3)
@@ -219,7 +249,7 @@ class Channel:
         # stubs
         stubs = []
         for x, anchor, net, _ in self.pins:
-            y = bottom + 0.4 + self.tracks[net][0] * TRACK
+            y = bottom + self.offsets[self.tracks[net][0]]
             box(MET1, x - STUB / 2, anchor, x + STUB / 2, y)
             via_stack(x, y, 1, 2)
             stubs.append((x, min(anchor, y), max(anchor, y), net))
@@ -252,7 +282,8 @@ class Group:
             gate_channel = self.channels[index + 1 if flipped else index]
             diffusion_channel = self.channels[index if flipped else index + 1]
             for device in devices:
-                gate_channel.pins.append((device.gate_x(), None, device.gate, None))
+                if device.tie != "gate":
+                    gate_channel.pins.append((device.gate_x(), None, device.gate, None))
                 for x, net in device.terminals():
                     if net not in STACK_NODES:
                         diffusion_channel.pins.append((x, None, net, None))
@@ -333,14 +364,15 @@ def divider(x0, y0):
     """Draw the res_high_po row with its dummies; return its two channels and its ring."""
     positions = UPPER_UNITS + len(LOWER_POSITIONS) + 2
     ends = []
-    upper = lower = 0
+    upper = 0
     for position in range(positions):
         if position == 0:
             ends.append(("VOUT", "VOUT"))
         elif position == positions - 1:
             ends.append(("VSS", "VSS"))
         elif position in LOWER_POSITIONS:
-            lower += 1
+            # the lower string runs right to left, so its tap end sits beside the upper string's
+            lower = len(LOWER_POSITIONS) - LOWER_POSITIONS.index(position)
             near = "TAPI" if lower == 1 else f"DN{lower - 1}"
             far = "VSS" if lower == len(LOWER_POSITIONS) else f"DN{lower}"
             ends.append((near, far) if lower % 2 else (far, near))
@@ -383,30 +415,58 @@ def divider(x0, y0):
     return top_channel, bottom_channel, ring
 
 
+def measure(group, spine_x):
+    """Return the height of a group by drawing it once into a scratch cell."""
+    global cell
+    kept, cell = cell, gdstk.Cell("scratch")
+    height = group.draw(0.0, spine_x, {})
+    cell = kept
+    return height
+
+
 def build():
     # divider on the left
     top_channel, bottom_channel, divider_ring = divider(0.0, 0.0)
-    x0 = divider_ring[2] + 2.5
 
-    # leaker stacks, each device on its own diffusion
+    # spine between the divider and the groups, with room beside the quiet columns
+    spine_x = {}
+    x = divider_ring[2] + 1.5
+    for index, net in enumerate(SPINE):
+        if index:
+            x += 2 * SPINE_PITCH if net in QUIET or SPINE[index - 1] in QUIET else SPINE_PITCH
+        spine_x[net] = x
+    spine_right = x + SPINE_WIDTH / 2
+    x0 = spine_right + 1.5
+
+    # leaker stacks, each device on its own diffusion, with STAGE on top next to the spine
     leaker = Group([
-        ([Device("STAGE", "KG", "KS1", 0.42, 20, 5), Device("KS1", "KG", "KS2", 0.42, 20, 5),
-          Device("KS2", "KG", "KS3", 0.42, 20, 5), Device("KS3", "KG", "VSS", 0.42, 20, 5)], True),
         ([Device("VIN", "VIN", "KR1", 0.42, 20, -5), Device("KR1", "VIN", "KR2", 0.42, 20, -5),
-          Device("KR2", "VIN", "KG", 0.42, 20, -5), Device("KG", "KG", "VSS", 0.42, 20, -5)], False),
+          Device("KR2", "VIN", "KG", 0.42, 20, -5), Device("KG", "KG", "VSS", 0.42, 20, -5)], True),
+        ([Device("STAGE", "KG", "KS1", 0.42, 20, 5), Device("KS1", "KG", "KS2", 0.42, 20, 5),
+          Device("KS2", "KG", "KS3", 0.42, 20, 5), Device("KS3", "KG", "VSS", 0.42, 20, 5)], False),
     ], "n", "VSS", x0)
 
-    # bias mirror and gain limit below, mirror load and output-stage unit in common centroid above
+    # PMOS output inverter, then bias, tail and pull-up units in one row
+    def vin_unit(gate, drain, tie=None):
+        return Device("VIN", gate, drain, 6, 4, tie=tie)
+
+    bias = Group([
+        ([Device("VIN", "STAGE", "OUT", 0.42, 1), vin_unit("VIN", "VIN", "gate"), vin_unit("PBIAS", "TAIL"),
+          vin_unit("PBIAS", "TAIL"), vin_unit("PBIAS", "STAGE"), vin_unit("PBIAS", "PBIAS", "drain"),
+          vin_unit("PBIAS", "TAIL"), vin_unit("PBIAS", "TAIL"), vin_unit("VIN", "VIN", "gate")], False),
+    ], "p", "VIN", x0)
+
+    # gain limit, output inverter and bias mirror below, mirror load and output-stage unit in common centroid above
     def nmos_dummy(w, gate_shift):
-        return Device("VSS", "VSS", "VSS", w, 8, gate_shift)
+        return Device("VSS", "VSS", "VSS", w, 8, gate_shift, "gate")
 
     mirror = Group([
-        ([nmos_dummy(4, 1.5), Device("VSS", "IBIAS", "IBIAS", 4, 8, 1.5),
-          Device("VSS", "IBIAS", "PBIAS", 4, 8, 1.5), nmos_dummy(4, 1.5),
-          Device("VSS", "STAGE", "OUT", 0.42, 1), Device("DIODE", "VIN", "PRE", 0.42, 20, 3)], True),
-        ([nmos_dummy(1.2, -1.5), Device("VSS", "DIODE", "DIODE", 1.2, 8, -1.5),
-          Device("VSS", "DIODE", "PRE", 1.2, 8, -1.5), Device("VSS", "PRE", "STAGE", 1.2, 8, -1.5),
-          Device("VSS", "DIODE", "PRE", 1.2, 8, -1.5), Device("VSS", "DIODE", "DIODE", 1.2, 8, -1.5),
+        ([Device("VSS", "STAGE", "OUT", 0.42, 1), Device("PRE", "VIN", "DIODE", 0.42, 20, -3),
+          nmos_dummy(4, 1.5), Device("VSS", "IBIAS", "IBIAS", 4, 8, 1.5, "drain"),
+          Device("VSS", "IBIAS", "PBIAS", 4, 8, 1.5), nmos_dummy(4, 1.5)], False),
+        ([nmos_dummy(1.2, -1.5), Device("VSS", "DIODE", "DIODE", 1.2, 8, -1.5, "drain"),
+          Device("PRE", "DIODE", "VSS", 1.2, 8, -1.5), Device("STAGE", "PRE", "VSS", 1.2, 8, -1.5),
+          Device("PRE", "DIODE", "VSS", 1.2, 8, -1.5), Device("VSS", "DIODE", "DIODE", 1.2, 8, -1.5, "drain"),
           nmos_dummy(1.2, -1.5)], False),
     ], "n", "VSS", x0)
 
@@ -418,41 +478,40 @@ def build():
         return Device("TAIL", "VREF", "PRE", 5.6, 4, gate_shift)
 
     def tail_dummy(gate_shift):
-        return Device("TAIL", "TAIL", "TAIL", 5.6, 4, gate_shift)
+        return Device("TAIL", "TAIL", "TAIL", 5.6, 4, gate_shift, "gate")
 
     pair = Group([
         ([tail_dummy(1), b_unit(1), a_unit(1), a_unit(1), b_unit(1), tail_dummy(1)], True),
         ([tail_dummy(-1), a_unit(-1), b_unit(-1), b_unit(-1), a_unit(-1), tail_dummy(-1)], False),
     ], "p", "TAIL", x0)
 
-    # PMOS bias, tail and pull-up units in one row, then the output inverter's PMOS
-    def vin_unit(gate, drain):
-        return Device("VIN", gate, drain, 6, 4)
-
-    bias = Group([
-        ([vin_unit("VIN", "VIN"), vin_unit("PBIAS", "TAIL"), vin_unit("PBIAS", "TAIL"),
-          vin_unit("PBIAS", "PBIAS"), vin_unit("PBIAS", "STAGE"), vin_unit("PBIAS", "TAIL"),
-          vin_unit("PBIAS", "TAIL"), vin_unit("VIN", "VIN"), Device("VIN", "STAGE", "OUT", 0.42, 1)], False),
-    ], "p", "VIN", x0)
-
     # plan every channel against the spine
-    groups = [leaker, mirror, pair, bias]
-    spine_left = max(group.right for group in groups) + 1.5
-    spine_x = {net: spine_left + index * SPINE_PITCH for index, net in enumerate(SPINE)}
+    groups = [leaker, bias, mirror, pair]
+    channels = [top_channel, bottom_channel] + [channel for group in groups for channel in group.channels]
+    seen = {}
+    for channel in channels:
+        for net in {pin[2] for pin in channel.pins} - set(SPINE):
+            if net in seen:
+                raise SystemExit(f"{net} needs a spine column: it reaches more than one channel")
+            seen[net] = channel
     for channel in (top_channel, bottom_channel):
         channel.plan(spine_x)
     for group in groups:
         group.plan(spine_x)
 
-    # stack the groups from the divider's lower edge
+    # Stack the groups so that the pair and the MIM end just below the divider's top,
+    # which keeps the tap's spine column short.
+    gap = 1.6
+    mim_height = 9.8
+    height = sum(measure(group, spine_x) for group in groups) + gap * len(groups) + mim_height
+    y = max(divider_ring[1] + 0.5, divider_ring[3] - 0.5 - height)
     spine_ends = {}
-    y = divider_ring[1] + 0.5
     for group in groups:
-        y = group.draw(y, spine_x, spine_ends) + 1.6
+        y = group.draw(y, spine_x, spine_ends) + gap
 
-    # feed-forward MIM above the groups, 1.5 um clear of the spine
-    right = spine_left - SPINE_WIDTH / 2 - 1.5
-    capm = (right - 7.2, y + 2.6, right - 0.2, y + 9.6)
+    # feed-forward MIM above the pair, 1.5 um clear of the spine
+    left = spine_right + 1.5
+    capm = (left + 0.2, y + 2.6, left + 7.2, y + 9.6)
     box(CAPM, *capm)
     box(MET3, capm[0] - 0.2, y + 1.0, capm[2] + 0.2, capm[3] + 0.2)
     for row in range(16):
@@ -467,18 +526,18 @@ def build():
     plate_y = y + 1.6
     for column in range(6):
         via_stack(capm[0] + 0.6 + column * 1.0, plate_y, 2, 3)
-    box(MET2, capm[0] + 0.4, plate_y - 0.25, spine_x["VOUT"] + 0.2, plate_y + 0.25)
+    box(MET2, spine_x["VOUT"] - 0.2, plate_y - 0.25, capm[2] - 0.4, plate_y + 0.25)
     via_stack(spine_x["VOUT"], plate_y, 2, 3)
     spine_ends.setdefault("VOUT", []).append(plate_y)
 
     # top plate (met4) to TAPI
     tapi_y = (capm[1] + capm[3]) / 2
-    box(MET4, capm[2] - 1.0, tapi_y - 0.5, spine_x["TAPI"] + 0.3, tapi_y + 0.5)
+    box(MET4, spine_x["TAPI"] - 0.3, tapi_y - 0.5, capm[0] + 1.0, tapi_y + 0.5)
     box(VIA3, spine_x["TAPI"] - 0.1, tapi_y - 0.1, spine_x["TAPI"] + 0.1, tapi_y + 0.1)
     spine_ends.setdefault("TAPI", []).append(tapi_y)
 
     # divider channels below and above everything
-    bottom_channel.draw(divider_ring[1] - 0.6 - bottom_channel.height, spine_x, spine_ends)
+    bottom_channel.draw(min(divider_ring[1], leaker.bounds[1]) - 0.6 - bottom_channel.height, spine_x, spine_ends)
     top_channel.draw(max(divider_ring[3], mim_top, y) + 0.6, spine_x, spine_ends)
 
     # spine, with every port and spine net labelled on it
@@ -488,7 +547,8 @@ def build():
         label(MET3, net, x, max(ys))
 
     # thick-oxide marker over every transistor
-    box(HVI, x0 - 0.93, leaker.bounds[1] - 0.6, max(g.bounds[2] for g in groups) + 0.6, bias.bounds[3] + 0.6)
+    box(HVI, x0 - 0.93, min(g.bounds[1] for g in groups) - 0.6,
+        max(g.bounds[2] for g in groups) + 0.6, max(g.bounds[3] for g in groups) + 0.6)
 
     extent = cell.bounding_box()
     box(BOUNDARY, *extent[0], *extent[1])
