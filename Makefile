@@ -18,7 +18,7 @@ RAIL_NETLISTS := spice/kahlift.spice spice/pump.spice spice/phase_gen.spice spic
 	$(BUILD)/ctrl/ctrl.spice benches/include/load.spice
 IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1 $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
 
-.PHONY: all setup ctrl bench layout picture crossings check test signoff main logic logic_gates level_shift ctrl_tran clean
+.PHONY: all setup ctrl bench layout picture crossings check test signoff main logic logic_gates level_shift precharge_pnp ctrl_tran clean
 
 all: setup ctrl layout bench
 
@@ -117,6 +117,10 @@ endef
 
 level_shift:
 	$(call run_corners,level_shift)
+
+# Show the old precharge diode's substrate current as the kit's vertical PNP
+precharge_pnp:
+	$(call run_corners,precharge_pnp)
 
 ctrl_tran: ctrl
 	$(call run_corners,ctrl_tran)

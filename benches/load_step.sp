@@ -1,11 +1,20 @@
 * Kahlift load step from 10 uA to 300 uA and back
-.param t_ramp=2u t_bias=1u ibias_level=2u t_release=8u test1=0 test0=0
-.param t_up=70u t_down=100u t_stop=150u t_settle=20u
+.param t_ramp=2u t_bias=1u ibias_level=2u t_release=8u
+.param t_up=50u t_down=66u t_stop=100u t_settle=30u t_settle_heavy=12u
+
+* Settling windows
+* At ff_hot the first light-load skip cycle after start-up lasts 17 us, so each
+* light window holds 30 us. The heavy window is short because the pump runs
+* nearly every cycle there and costs most of the run time.
 
 .include benches/include/load.spice
 .include spice/kahlift.spice
 .include benches/include/rail.spice
 .include build/bench/stress_save.spice
+
+* test mode 00
+vtest1 test1_source 0 0
+vtest0 test0_source 0 0
 
 * light, heavy, light again, with 100 ns edges
 iref 0 load_ref pwl(0 10u {t_up} 10u {t_up+100n} 300u {t_down} 300u {t_down+100n} 10u)

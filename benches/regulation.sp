@@ -1,12 +1,16 @@
 * Kahlift regulation over whole skip cycles
-.param t_ramp=2u t_bias=1u ibias_level=2u t_release=8u test1=0 test0=0
-.param t_measure=40u
-.param t_stop={iload < 50u ? 110u : 60u}
+.param t_ramp=2u t_bias=1u ibias_level=2u t_release=8u
+.param t_measure=25u
+.param t_stop={iload < 50u ? 110u : 45u}
 
 .include benches/include/load.spice
 .include spice/kahlift.spice
 .include benches/include/rail.spice
 .include build/bench/stress_save.spice
+
+* test mode 00
+vtest1 test1_source 0 0
+vtest0 test0_source 0 0
 
 * row load current into the sink mirror
 iref 0 load_ref {iload}

@@ -1,5 +1,5 @@
 * Kahlift start-up from reset release at 300 uA
-.param t_ramp=2u t_bias=1u ibias_level=2u t_release=8u test1=0 test0=0
+.param t_ramp=2u t_bias=1u ibias_level=2u t_release=8u
 .param t_stop=45u
 
 .include benches/include/load.spice
@@ -7,9 +7,17 @@
 .include benches/include/rail.spice
 .include build/bench/stress_save.spice
 
+* test mode 00
+vtest1 test1_source 0 0
+vtest0 test0_source 0 0
+
 iref 0 load_ref 300u
 
 .save v(vout) v(vin) v(vdd) i(vvin) i(vvdd) i(vload) v(xdut.bota) v(xdut.botb)
+
+* leaker stack nodes of the sense core, named alike in the extracted core
+.save v(xdut.xsense.kr1) v(xdut.xsense.kr2) v(xdut.xsense.ks1) v(xdut.xsense.ks2) v(xdut.xsense.ks3)
+
 .tran 10n {t_stop} 0 10n
 
 .control

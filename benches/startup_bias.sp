@@ -1,11 +1,15 @@
 * Kahlift start-up with the bias current missing or late
-.param t_ramp=2u t_bias=1u ibias_level=0 t_release=8u test1=0 test0=0
+.param t_ramp=2u t_bias=1u ibias_level=0 t_release=8u
 .param t_stop=60u
 
 .include benches/include/load.spice
 .include spice/kahlift.spice
 .include benches/include/rail.spice
 .include build/bench/stress_save.spice
+
+* test mode 00
+vtest1 test1_source 0 0
+vtest0 test0_source 0 0
 
 iref 0 load_ref 300u
 

@@ -16,6 +16,7 @@ SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 
 CLOCK_PERIOD = 100e-9
 WINDOW = (4.90, 5.10)
 TARGET = 5.00
+STACK_NODES = ("xdut.xsense.kr1", "xdut.xsense.kr2", "xdut.xsense.ks1", "xdut.xsense.ks2", "xdut.xsense.ks3")
 
 
 class PostError(ValueError):
@@ -120,12 +121,26 @@ def post_regulation(folder, parameters):
 
 def post_load_step(folder, parameters):
     waves = load(folder, "rail.raw")
-    t_up, t_down, t_stop, settle = need(parameters, "t_up", "t_down", "t_stop", "t_settle")
-    means = [settled_mean(waves, parameters, begin, end)
-             for begin, end in ((t_up - settle, t_up), (t_down - settle, t_down), (t_stop - settle, t_stop))]
+    t_up, t_down, t_stop, settle, settle_heavy = need(parameters, "t_up", "t_down", "t_stop", "t_settle",
+                                                      "t_settle_heavy")
+    windows = ((t_up - settle, t_up), (t_down - settle_heavy, t_down), (t_stop - settle, t_stop))
+    means = [settled_mean(waves, parameters, begin, end) for begin, end in windows]
     figures = {f"vout_{label}_v": mean for label, mean in zip(("light", "heavy", "back"), means)}
     figures["error_max_mv"] = 1e3 * max(abs(mean - TARGET) for mean in means)
     return figures, [waves]
+
+
+def reset_current(waves, release, span=1e-6):
+    """Mean current drawn from VIN over the last span before reset release."""
+    return -waveform.interval_mean(waves["time"], waves["i(vvin)"], release - span, release)
+
+
+def stack_over_vin(waves):
+    """Highest voltage of any leaker stack node above VIN."""
+    missing = [node for node in STACK_NODES if f"v({node})" not in waves]
+    if missing:
+        raise PostError(f"stack nodes not saved: {', '.join(missing)}")
+    return max(float(np.max(waves[f"v({node})"] - waves["v(vin)"])) for node in STACK_NODES)
 
 
 def post_startup(folder, parameters):
@@ -137,6 +152,8 @@ def post_startup(folder, parameters):
     figures = {
         "startup_us": 1e6 * waveform.settle_time(time, vout, starts, release, *WINDOW),
         "precharge_v": float(np.interp(release, time, vout)),
+        "reset_vin_ma": 1e3 * reset_current(waves, release),
+        "stack_over_vin_max_v": stack_over_vin(waves),
     }
     return figures, [waves]
 
@@ -148,15 +165,49 @@ def post_startup_bias(folder, parameters):
     return figures, runs
 
 
+WALK = (("00", "t_release"), ("10", "t_branch_a"), ("11", "t_branch_b"), ("00", "t_normal"),
+        ("01", "t_trip"), ("00", "t_trip_end"))
+MODE_PLATE = {"00": "xdut.bota", "10": "xdut.bota", "11": "xdut.botb"}
+
+
+def walk_segments(parameters):
+    """(mode, start, end) of each step of the TEST walk, in order."""
+    starts = need(parameters, *[name for _, name in WALK])
+    (stop,) = need(parameters, "t_stop")
+    ends = list(starts[1:]) + [stop]
+    if any(end <= start for start, end in zip(starts, ends)):
+        raise PostError("the TEST walk steps are not in time order")
+    return [(mode, start, end) for (mode, _), start, end in zip(WALK, starts, ends)]
+
+
+def walk_figures(waves, parameters):
+    """Settled mean of each mode, the worst where a mode recurs, and the excursion after each TEST change.
+
+    An excursion is the largest distance of VOUT from 5.00 V between one TEST change and the next."""
+    (settle,) = need(parameters, "t_settle")
+    time, vout = waves["time"], waves["v(vout)"]
+    segments = walk_segments(parameters)
+    means = {}
+    for mode, start, end in segments:
+        if settle > (end - start) * (1 + 1e-9):
+            raise PostError(f"mode {mode} from {start:g} s is shorter than its settling window")
+        if mode in MODE_PLATE:
+            mean = settled_mean(waves, parameters, end - settle, end, MODE_PLATE[mode])
+        else:
+            mean = waveform.interval_mean(time, vout, end - settle, end)
+        means.setdefault(mode, []).append(mean)
+
+    figures = {f"vout_mean_{mode}_v": max(values, key=lambda v: abs(v - TARGET)) for mode, values in means.items()}
+    for (before, _, _), (mode, start, end) in zip(segments, segments[1:]):
+        inside = (time >= start) & (time <= end)
+        figures[f"excursion_{before}_{mode}_mv"] = 1e3 * float(np.max(np.abs(vout[inside] - TARGET)))
+    figures["vout_mean_v"] = max((figures["vout_mean_10_v"], figures["vout_mean_11_v"]), key=lambda v: abs(v - TARGET))
+    return figures
+
+
 def post_test_modes(folder, parameters):
-    (t_measure,) = need(parameters, "t_measure")
-    runs = [load(folder, name) for name in ("mode_a.raw", "mode_b.raw")]
-    figures = {}
-    for label, waves in zip(("a", "b"), runs):
-        mean = settled_mean(waves, parameters, t_measure, waves["time"][-1], f"xdut.bot{label}")
-        figures[f"vout_mean_{label}_v"] = mean
-    figures["vout_mean_v"] = max((figures["vout_mean_a_v"], figures["vout_mean_b_v"]), key=lambda v: abs(v - TARGET))
-    return figures, runs
+    waves = load(folder, "rail.raw")
+    return walk_figures(waves, parameters), [waves]
 
 
 BENCHES = {

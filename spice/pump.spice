@@ -154,10 +154,21 @@ XCO_98 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 XCO_99 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 XCO_100 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
-* Precharge diode
-* Pass rs_int=0, as the kit's own ESD diode does. The kit's series resistance
-* scales to about 1e-13 ohm at this area and stalls the transient whenever VIN
-* comes through a source resistance.
-XDPRE VIN VOUT sky130_fd_pr__diode_pd2nw_11v0 area=4600 perim=272 rs_int=0 $ 68x68 um, 0.5 mA at 0.8 V (tt)
+* Precharge junction
+* n+ in an isolated p-well on VIN, so the parasitic NPN collects into the deep
+* n-well on VIN and no emitter current reaches the substrate. The p+ to n-well
+* junction used before was the emitter of the vertical PNP and sent over 90% of
+* its current into the substrate while reset held VOUT. Pass rs_int=0, because
+* the kit's series resistance scales to about 2e-13 ohm at this area and stalls
+* the transient whenever VIN comes through a source resistance.
+XDPRE VIN VOUT sky130_fd_pr__diode_pw2nd_11v0 area=4900 perim=280 rs_int=0 $ 70x70 um, 0.54 V at 300 uA (tt)
+
+* Deep n-well junction
+* One deep n-well on VIN holds the p-wells of N1, N2 and the precharge junction,
+* all on VIN, so its p-well junctions sit at zero bias and are left out. The
+* kit's parasitic_diode_pw2dn has a fixed series resistance with no override,
+* about 1.6e-13 ohm at the precharge p-well, and stalls the transient wherever its
+* anode is not ground. The substrate junction below has its anode on VSS and runs.
+XDDN VSS VIN sky130_fd_pr__model__parasitic__diode_ps2dn area=8200 perim=364 $ 82x100 um, the p-wells, their spacing and the n-well ring
 
 .ends pump

@@ -64,7 +64,8 @@ def test_load_step_error_is_the_worst_window(tmp_path):
     vout = np.where(time < 10e-6, 5.02, np.where(time < 20e-6, 4.93, 5.01))
     waves = {"time": time, "v(vout)": vout, "v(xdut.bota)": bota, "v(xdut.botb)": botb}
     write_raw(tmp_path / "rail.raw", waves)
-    parameters = {"vdd": 3.3, "t_up": 10e-6, "t_down": 20e-6, "t_stop": 29.9e-6, "t_settle": 5e-6}
+    parameters = {"vdd": 3.3, "t_up": 10e-6, "t_down": 20e-6, "t_stop": 29.9e-6, "t_settle": 5e-6,
+                  "t_settle_heavy": 3e-6}
     figures, _ = post.post_load_step(str(tmp_path), parameters)
     assert figures["error_max_mv"] == pytest.approx(70.0, abs=0.5)
 
@@ -80,3 +81,92 @@ def test_top_swing_either_plate_high(sign):
 def test_top_swing_needs_both_plates():
     with pytest.raises(KeyError):
         post.top_swing({"v(xdut.xpump.topa)": np.zeros(3)})
+
+
+def test_reset_current_is_the_last_microsecond():
+    time = np.linspace(0, 10e-6, 10001)
+    # 1 mA until 0.5 us before release, then 3 mA
+    current = np.where(time < 7.5e-6, -1e-3, -3e-3)
+    mean = post.reset_current({"time": time, "i(vvin)": current}, 8e-6)
+    assert mean == pytest.approx(2e-3, rel=1e-3)
+
+
+def stack_waves(peaks):
+    time = np.linspace(0, 4e-6, 401)
+    vin = np.clip(time / 2e-6, 0, 1) * 3.3
+    waves = {"time": time, "v(vin)": vin}
+    for node, peak in zip(post.STACK_NODES, peaks):
+        bump = peak * np.exp(-((time - 1e-6) / 0.1e-6) ** 2)
+        waves[f"v({node})"] = vin + bump
+    return waves
+
+
+@pytest.mark.parametrize("peaks, answer", [((0.2, 0.7, 0.1, 0.0, 0.3), 0.7), ((0.7, 0.2, 0.1, 0.0, 1.1), 1.1)])
+def test_stack_over_vin_picks_the_highest_node(peaks, answer):
+    assert post.stack_over_vin(stack_waves(peaks)) == pytest.approx(answer, abs=1e-3)
+
+
+def test_stack_over_vin_needs_every_node():
+    waves = stack_waves((0.1, 0.1, 0.1, 0.1, 0.1))
+    del waves["v(xdut.xsense.ks2)"]
+    with pytest.raises(PostError):
+        post.stack_over_vin(waves)
+
+
+WALK_TIMES = {"t_release": 1e-6, "t_branch_a": 3e-6, "t_branch_b": 5e-6, "t_normal": 7e-6, "t_trip": 9e-6,
+              "t_trip_end": 11e-6, "t_stop": 13e-6, "t_settle": 1e-6, "vdd": 3.3}
+
+
+def walk_waves(levels):
+    """Skip cycles of two pulses every 400 ns, none in mode 01, VOUT flat in reset and in each step."""
+    pulses = [start + offset for start in np.arange(0.2e-6, 12.9e-6, 400e-9) for offset in (0.0, PERIOD)
+              if not 9e-6 <= start < 11e-6]
+    time, bota, botb = plate_waves(pulses, 13e-6)
+    edges = [1e-6, 3e-6, 5e-6, 7e-6, 9e-6, 11e-6]
+    vout = np.full_like(time, levels[0])
+    for edge, level in zip(edges, levels[1:]):
+        vout[time >= edge] = level
+    # dip after the change to 10 and bump after the return from 01
+    vout[(time > 3.3e-6) & (time < 3.35e-6)] = 4.90
+    vout[(time > 11.2e-6) & (time < 11.25e-6)] = 5.07
+    return {"time": time, "v(vout)": vout, "v(xdut.bota)": bota, "v(xdut.botb)": botb}
+
+
+def test_walk_known_answers():
+    figures = post.walk_figures(walk_waves((5.0, 5.0, 4.96, 4.98, 5.02, 4.99, 5.01)), WALK_TIMES)
+    assert figures["vout_mean_10_v"] == pytest.approx(4.96, abs=1e-4)
+    assert figures["vout_mean_11_v"] == pytest.approx(4.98, abs=1e-4)
+    assert figures["vout_mean_01_v"] == pytest.approx(4.99, abs=1e-4)
+    assert figures["vout_mean_00_v"] == pytest.approx(5.02, abs=1e-4)
+    assert figures["vout_mean_v"] == pytest.approx(4.96, abs=1e-4)
+    assert figures["excursion_00_10_mv"] == pytest.approx(100.0, abs=0.5)
+    assert figures["excursion_10_11_mv"] == pytest.approx(20.0, abs=0.5)
+    assert figures["excursion_11_00_mv"] == pytest.approx(20.0, abs=0.5)
+    assert figures["excursion_00_01_mv"] == pytest.approx(10.0, abs=0.5)
+    assert figures["excursion_01_00_mv"] == pytest.approx(70.0, abs=0.5)
+
+
+@pytest.mark.parametrize("levels, mean_00, mean_branch", [
+    ((5.0, 5.03, 4.99, 4.97, 4.98, 5.0, 5.01), 5.03, 4.97),
+    ((5.0, 5.01, 4.97, 4.99, 5.03, 5.0, 4.98), 5.03, 4.97),
+])
+def test_walk_picks_the_worst_mean(levels, mean_00, mean_branch):
+    figures = post.walk_figures(walk_waves(levels), WALK_TIMES)
+    assert figures["vout_mean_00_v"] == pytest.approx(mean_00, abs=1e-4)
+    assert figures["vout_mean_v"] == pytest.approx(mean_branch, abs=1e-4)
+
+
+def test_walk_rejects_bad_times():
+    waves = walk_waves((5.0,) * 7)
+    with pytest.raises(PostError):
+        post.walk_figures(waves, {**WALK_TIMES, "t_trip": 12e-6})
+    missing = dict(WALK_TIMES)
+    del missing["t_branch_b"]
+    with pytest.raises(PostError):
+        post.walk_figures(waves, missing)
+
+
+def test_walk_settles_over_a_whole_step():
+    # 11 us - 9 us falls just short of 2 us in floating point
+    figures = post.walk_figures(walk_waves((5.0, 5.0, 4.96, 4.98, 5.02, 4.99, 5.01)), {**WALK_TIMES, "t_settle": 2e-6})
+    assert figures["vout_mean_01_v"] == pytest.approx(4.99, abs=1e-4)

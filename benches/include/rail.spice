@@ -19,12 +19,12 @@ ibias 0 ibias pwl(0 0 {t_bias} 0 {t_bias+0.1u} {ibias_level})
 rbias ibias 0 10meg
 cbias ibias 0 2p
 
-* reset and test mode
+* reset
 vreset reset_source 0 pwl(0 0 {t_release} 0 {t_release+1n} {vlogic})
 rreset reset_source reset_n 50
-vtest1 test1_source 0 pwl(0 0 {t_ramp} {test1*vlogic})
+
+* test mode pins, driven from test1_source and test0_source by each bench
 rtest1 test1_source test1 1k
-vtest0 test0_source 0 pwl(0 0 {t_ramp} {test0*vlogic})
 rtest0 test0_source test0 1k
 
 * tester channels
