@@ -1,54 +1,42 @@
 * Comparator output with the bias missing
 
+* Corner
+* scripts/crossings.py rewrites these three lines for each crossing it runs.
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd_v=1.8 vin_v=3.6
+.temp 27
+
+* The IBIAS source is set to zero, so the pin sees only its 10 MOhm and 2 pF.
+.param ibias_level=0 vin_start=0
+.include ../../spice/sense.spice
+.include ../../spice/test_mux.spice
+.include ../../spice/level_down.spice
+.include comparator_fixture.cir
+
+* Ramp VIN from zero with the rail 0.8 V below it, near its precharge level
+VFORCE VFORCE_SRC 0 pwl(0 0 10u {vin_v-0.8} 60u {vin_v-0.8})
+
 .control
 set num_threads=1
-set benchdir = /work/main/benches/blocks
-set spicedir = /work/main/spice
-
-* Set the corner table
-let corner_temp = vector(3)
-let corner_out = vector(3)
-let corner_temp[0] = 27
-let corner_temp[1] = -40
-let corner_temp[2] = 125
-
-* Power up each corner without bias
-let failures = 0
-let index = 0
-foreach corner tt ss_cold ff_hot
-  let temp_now = corner_temp[index]
-  echo "corner $corner: temp $&temp_now C, VIN 3.6 V, IBIAS open"
-
-* Ramp VIN with the rail at its precharge level, TAPI 0.68 V
-* The IBIAS source is set to zero, so the pin sees only its 10 MOhm and 2 pF.
-  circbyline * comparator without bias $corner
-  circbyline .lib $benchdir/corners.lib $corner
-  circbyline .include $spicedir/divider.spice
-  circbyline .include $spicedir/comparator.spice
-  circbyline .include $spicedir/test_mux.spice
-  circbyline .include $spicedir/level_down.spice
-  circbyline .include $benchdir/comparator_fixture.cir
-  circbyline .param vin_level=3.6 vlogic=1.8 ibias_level=0
-  circbyline VFORCE VFORCE_SRC 0 pwl(0 0 10u 2.817 60u 2.817)
-  circbyline .temp $&temp_now
-  circbyline .end
-  alter vsupply pwl = [ 0 0 10u 3.6 60u 3.6 ]
-  tran 10n 60u 0 20n uic
+tran 10n 60u 0 20n uic
 
 * Check OUT once VIN has settled
-  meas tran tap_end find v(tapi) at=59u
-  meas tran out_min min v(out) from=20u to=60u
-  meas tran stage_max max v(xcmp.stage) from=20u to=60u
-  meas tran above_min min v(above) from=20u to=60u
-  echo "corner = $corner tapi_v = $&tap_end out_min_v = $&out_min stage_max_v = $&stage_max above_min_v = $&above_min"
-  if out_min < 3.6 * 0.9
-    echo "error: OUT is not high at $corner"
-    let failures = failures + 1
-  end
-  destroy all
-  remcirc
-  let index = index + 1
+let failures = 0
+meas tran tap_end find v(tapi) at=59u
+meas tran out_min min v(out) from=20u to=60u
+meas tran stage_max max v(xsense.stage) from=20u to=60u
+meas tran above_min min v(above) from=20u to=60u
+meas tran vin_end find v(vin) at=59u
+echo "tapi_v = $&tap_end"
+echo "out_min_v = $&out_min"
+echo "stage_max_v = $&stage_max"
+echo "above_min_v = $&above_min"
+if out_min < vin_end * 0.9
+  echo "error: OUT is not high"
+  let failures = failures + 1
 end
+let out_ratio = out_min / vin_end
+echo "out_min_ratio = $&out_ratio"
 echo "nobias_failures = $&failures"
 quit
 .endc

@@ -1,20 +1,22 @@
 * Pump open-loop bench
 
-* Select the corner (ss runs at -40 C and VIN 3.0 V, ff at 125 C and VIN 3.6 V)
+* Corner
+* scripts/crossings.py rewrites these three lines for each crossing it runs.
+* The pump has no logic supply, so vdd_v is unused.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd_v=1.8 vin_v=3.3
 .temp 27
-.param vin=3.3
 .include ../../spice/phase_gen.spice
 .include ../../spice/pump.spice
 
 * Supply
-VSUP VSRC 0 {vin}
+VSUP VSRC 0 {vin_v}
 RSUP VSRC VIN 0.5
 
 * Clock through a level-shifter stand-in
 * The clock is held low for the first 2 us so that VOUT precharges through the
 * diode alone, as during reset.
-VCLK CKSRC 0 PULSE(0 {vin} 2u 1n 1n 49n 100n)
+VCLK CKSRC 0 PULSE(0 {vin_v} 2u 1n 1n 49n 100n)
 RCLK CKSRC CKIN 50
 XLS1P CKINB CKIN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ level-shifter output size
 XLS1N CKINB CKIN 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -87,6 +89,8 @@ let wella = v(xp.wella)
 let wellb = v(xp.wellb)
 
 * Measure the precharge and both load points
+* The capability is the load at which VOUT falls to the 4.97 V trip, found on
+* the line through the two load points.
 * The mirror output runs at VOUT, so its current is sensed rather than assumed.
 meas tran vout_precharge_v avg v(vout) from=1.9u to=2u
 meas tran vout_100u_v avg v(vout) from=31u to=32u
@@ -110,6 +114,10 @@ echo "vout_final_v = $&vout_final_v"
 echo "iload_final_ua = $&iload_final_ua"
 echo "rout_kohm = $&rout_kohm"
 echo "rout_from_2vin_kohm = $&rout_from_2vin_kohm"
+let capability_ua = iload_final_ua + 1000*(vout_final_v - 4.97)/rout_kohm
+let precharge_drop_v = vin_mean_v - vout_precharge_v
+echo "capability_ua = $&capability_ua"
+echo "precharge_drop_v = $&precharge_drop_v"
 echo "ripple_mv = $&ripple_mv"
 let drift_100u_mv = 1000*(vout_100u_v - vout_100u_prev)
 let drift_final_mv = 1000*(vout_final_v - vout_final_prev)
