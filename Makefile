@@ -105,7 +105,8 @@ define run_corners
 	@for row in $(CORNERS); do \
 	  IFS=: read -r name process vdd vin temp <<< "$$row"; \
 	  deck=$(BUILD)/benches/$(1)_$$name.sp; \
-	  sed -e "s|^\(\.lib .*sky130.lib.spice\) tt$$|\1 $$process|" \
+	  sed -e "s|/opt/pdk/|$(PDK_ROOT)/|g" \
+	      -e "s|^\(\.lib .*sky130.lib.spice\) tt$$|\1 $$process|" \
 	      -e "s|^\.param vdd_v=1.8 vin_v=3.3$$|.param vdd_v=$$vdd vin_v=$$vin|" \
 	      -e "s|^\.temp 27$$|.temp $$temp|" benches/blocks/$(1).sp > $$deck; \
 	  echo "running $(1) at $$name"; \

@@ -15,4 +15,4 @@ The following changes were made and simulated one at a time with the latency ben
 | Leaker rebuilt as a saturated mirror copy | STAGE keeps its gain and loses the stack capacitance |
 | Output inverter cut to w=0.42 l=1 | lighter STAGE |
 
-With these changes, comparator_latency.sp gives 88 ns (rise) and 111 ns (fall) at ss_cold, 3.0 V for the 6 mV step. The worst corner is ff_hot with 135 ns, because XMRG has the most gate drive there and the preamp gain is lowest. The trip sigma stays within its target (see comparator_dc.sp).
+With these changes, comparator_latency.sp gives 88 ns (rise) and 111 ns (fall) at ss_cold, 3.0 V for the 6 mV step. The worst corner is ff_hot with 135 ns, because XMRG has the most gate drive there and the preamp gain is lowest. The trip sigma stays within its target (the trip_sigma row on `trip_static`).
