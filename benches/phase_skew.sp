@@ -28,7 +28,7 @@ rvout vout_source vout 1
 
 .save v(vin) v(gclk) v(ckh) v(bota) v(botb)
 .save v(xphase.pa) v(xphase.na) v(xphase.pb) v(xphase.nb)
-.tran 10p 520n 0 20p
+.tran 20p 520n 0 50p
 
 .control
 set num_threads=1
