@@ -122,3 +122,93 @@ Cases from the second review
        a diode fed from VIN through a long stack. The 2 uA pull-up still wins when the bias is there.
      - Project rows bias_loss_vout, gate_bias_loss and junction_bias_loss hold ``startup_bias``
        to 5.5 V at VIN 3.6 V at every corner. At tt VOUT stays at 2.82 V with no bias.
+
+Cases from the review of the rail as built
+------------------------------------------
+
+The landed netlists, benches, post scripts and waveforms were read, and some runs were repeated.
+Unless a row says otherwise, the figures come from ``signoff run signoff/kahlift.toml`` with the
+sense core extracted and every other block as its schematic. The start-up figures come from
+``signoff sim signoff/kahlift.toml startup`` on the same netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - R1
+     - The precharge diode (p+ in an n-well on VOUT) is the emitter of the kit's vertical PNP.
+       While reset holds VOUT against 300 uA, most of VIN's current goes into the substrate, and
+       the diode model shows none of it.
+     - serious
+     - An n+ to p-well junction (pw2nd_11v0, 4900 um\ :sup:`2`, ``rs_int=0``) in an isolated
+       p-well on VIN inside the charge switches' deep n-well on VIN, so the parasitic NPN collects
+       into VIN. The deep n-well's junction to the substrate is in the netlist as a kit diode.
+     - ``make precharge_pnp`` models the old diode as 398 kit PNPs: 4.72 mA from VIN at tt,
+       93.6 % of it into the substrate (3.89 mA and 92.3 % at ss, -40 C; 6.26 mA and 95.2 % at
+       ff, 125 C). With the new junction, ``startup`` at ss_cold, VIN 3.0 V, 300 uA gives
+       precharge_v 2.37 V (2.11 V before), reset_vin_ma 0.31 mA and startup_us 11.7 us. The
+       first-edge gate stress at VIN 3.6 V is at most 5.08 V (gate_startup).
+   * - R2
+     - The junction figure read drain and source against the body only, so the output switches'
+       wells, the deep n-well and every PMOS n-well were never judged against 10.5 V.
+     - minor
+     - The stress check adds every PMOS n-well and every kit diode (cathode above anode) to
+       ``vjunction_max_v``.
+     - ``tests/test_stress.py`` has a PMOS well at 10.9 V and a deep n-well diode at 11 V that
+       both read above 10.5 V. The worst junction over the rail benches is now 6.11 V
+       (test_modes, ff_hot), against 5.08 V before the wells counted.
+   * - R3
+     - The synthesis script and the netlister read the cell library from a fixed path.
+     - minor
+     - Both read PDK_ROOT and stop with a message that names the missing file. The synthesis
+       script is now Tcl (``scripts/synth_ctrl.tcl``), because a Yosys script cannot read the
+       environment.
+     - ``tests/test_kit_path.py`` runs both with PDK_ROOT on the made-up kit nokit, and Yosys with
+       PDK_ROOT unset. All three stop with a non-zero status. The netlist built from the Tcl
+       script is identical to the old one.
+   * - R4
+     - ``make main`` and ``make check`` needed numpy and pytest, which only CI installed.
+     - minor
+     - ``make setup`` installs ``requirements.txt`` and every build target depends on it.
+     - ``.ci/run`` on a clean clone with an empty HOME.
+   * - R5
+     - The single-branch modes were entered only from reset, while a tester changes TEST with the
+       rail running.
+     - minor
+     - ``test_modes`` walks 00, 10, 11, 00, 01 (VOUT forced to 5.00 V through 10 Ohm by a tester
+       relay in the bench) and 00 in one transient at 100 uA.
+     - Settled means in modes 10 and 11 are 4.978 and 4.983 V at tt (4.971 and 4.971 V at
+       ss_cold, 4.979 and 4.980 V at ff_hot). The largest excursion is 92 mV at ff_hot, on the
+       return from 01 to 00. Gate stress is at most 5.09 V and junction stress 6.11 V.
+   * - R6
+     - The single-branch bench at ss_cold ran over 9 CPU minutes and set CI's critical path.
+     - minor
+     - One mode walk in place of two runs, a 100 us load step (150 us before), a 30 us start-up
+       (45 us before), and a regulation window that starts at 25 us.
+     - CPU seconds at ss_cold, one thread alone, with ``/usr/bin/time``: test_modes 543 to 244 and
+       load_step 387 to 220. The start-up at both VIN points took 611 CPU seconds before, and
+       140 and 117 s of wall time at 30 us in a ``signoff sim`` run sharing 8 cores. The phase
+       bench, 35 s a run at 20 ps steps, takes 10 s at 50 ps.
+   * - R7
+     - Found while extracting: the first drawing of the sense core routed every shared net to a
+       spine beyond the 85 um leaker rows, which put 56 fF on STAGE and 70 fF on PRE. The ripple at
+       ff_hot, VIN 3.6 V, 300 uA rose to 244 mV against 200 mV.
+     - serious
+     - The spine runs between the divider and the groups, and STAGE, PRE and DIODE join
+       neighbouring groups with short, spaced wires (16, 28 and 34 fF).
+     - ``regulation`` ripple is at most 162 mV at tt, 158 mV at ss_cold and 137 mV at ff_hot.
+       The trip sigma of the extracted core is 11.8 mV (30 samples, seeds 1 to 30).
+   * - R8
+     - Once the core is extracted its estimated loads go, and a leaker stack drawn with shared
+       diffusion keeps about 0.004 fF on its inner nodes, so the VIN ramp couples them 4 to 6 V
+       above VIN.
+     - serious
+     - Each stack device has its own diffusion, and each stack node a met1 plate of about 1.7 fF.
+     - ``stack_ramp`` in ``signoff/sense.toml`` gives 292, 232 and 208 mV at tt, ss_cold and
+       ff_hot against 500 mV, and the planted shared-diffusion layout gives up to 6.4 V. In the
+       rail, ``startup`` keeps the stack within 0.30 V of VIN.
