@@ -33,7 +33,8 @@ Findings on the plan
        the first edge at ss_cold, 3.6 V puts 5.54 V on a PMOS gate.
      - serious
      - A junction diode (pd2nw_11v0, 4600 um\ :sup:`2`) from VIN to VOUT precharges VOUT to about
-       VIN minus 0.8 V while reset is held.
+       VIN minus 0.8 V while reset is held. It was later replaced by an n+ to p-well junction
+       (case R1 below).
      - ``startup`` precharge_v is 2.52 V at tt and 2.11 V at ss_cold (VIN 3.0 V, 300 uA).
        gate_startup at VIN 3.6 V is 5.04 V at tt and 5.05 V at ss_cold.
    * - 3

@@ -72,20 +72,16 @@ def label(layer, text, x, y):
     cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=layer[1]))
 
 
-def cut_row(layer, size, pitch, x0, x1, y0):
-    count = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
-    start = (x0 + x1) / 2 - ((count - 1) * pitch + size) / 2
+def cut_line(layer, size, pitch, low, high, across, vertical=False):
+    """Centre a line of square cuts between low and high, at `across` on the other axis."""
+    count = max(1, int((high - low - size) / pitch + 1e-6) + 1)
+    start = (low + high) / 2 - ((count - 1) * pitch + size) / 2
     for index in range(count):
-        left = start + index * pitch
-        box(layer, left, y0, left + size, y0 + size)
-
-
-def cut_column(layer, size, pitch, x0, y0, y1):
-    count = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
-    start = (y0 + y1) / 2 - ((count - 1) * pitch + size) / 2
-    for index in range(count):
-        bottom = start + index * pitch
-        box(layer, x0, bottom, x0 + size, bottom + size)
+        along = start + index * pitch
+        if vertical:
+            box(layer, across, along, across + size, along + size)
+        else:
+            box(layer, along, across, along + size, across + size)
 
 
 def via_stack(x, y, low, high):
@@ -108,10 +104,10 @@ def tap_ring(x0, y0, x1, y1, implant):
         along = 0.06 if d - b < 1 else 0.0
         box(LI, a + across, b + along, c - across, d - along)
         box(implant, a - 0.125, b - 0.125, c + 0.125, d + 0.125)
-    cut_row(LICON, 0.17, 0.5, x0 + 0.5, x1 - 0.5, y0 + 0.06)
-    cut_row(LICON, 0.17, 0.5, x0 + 0.5, x1 - 0.5, y1 - 0.23)
-    cut_column(LICON, 0.17, 0.5, x0 + 0.06, y0 + 0.5, y1 - 0.5)
-    cut_column(LICON, 0.17, 0.5, x1 - 0.23, y0 + 0.5, y1 - 0.5)
+    cut_line(LICON, 0.17, 0.5, x0 + 0.5, x1 - 0.5, y0 + 0.06)
+    cut_line(LICON, 0.17, 0.5, x0 + 0.5, x1 - 0.5, y1 - 0.23)
+    cut_line(LICON, 0.17, 0.5, y0 + 0.5, y1 - 0.5, x0 + 0.06, vertical=True)
+    cut_line(LICON, 0.17, 0.5, y0 + 0.5, y1 - 0.5, x1 - 0.23, vertical=True)
 
     # tie the top-left corner up to met1
     box(MCON, x0 + 0.06, y1 - 0.23, x0 + 0.23, y1 - 0.06)

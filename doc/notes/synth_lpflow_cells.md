@@ -10,4 +10,4 @@ ABC picks any cell of the Liberty file that implements the function at the lowes
 
 ## Fix
 
-`scripts/synth_ctrl.ys` passes `-dont_use` for the lpflow, probe, clock-buffer and clock-inverter cells to both `dfflibmap` and `abc`. The decoder now maps onto `nand2_1`, `nand2b_1` and `nor2b_1`.
+The synthesis script (now `scripts/synth_ctrl.tcl`) passes `-dont_use` for the lpflow, probe, clock-buffer and clock-inverter cells to both `dfflibmap` and `abc`. The decoder now maps onto `nand2_1`, `nand2b_1` and `nor2b_1`.
