@@ -107,7 +107,7 @@ Run the tests, then the whole sign-off of both configurations:
 
 `make check` builds the control logic and the sense core's GDS, runs pytest on the measurement code,
 then `signoff run signoff/sense.toml` (the drawn core alone) and `signoff run signoff/kahlift.toml`
-(the rail). A whole `.ci/run` of this revision took 1228 s on 8 cores.
+(the rail). A whole `.ci/run` took 1228 s on 8 cores.
 
 Other targets:
 
