@@ -7,6 +7,9 @@ PYTHON ?= python3
 NGSPICE ?= ngspice
 CONFIGS := signoff/sense.toml signoff/kahlift.toml
 
+# Run every configuration, even after one fails, and fail if any did
+SIGNOFF_RUNS := status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
 # Corners as name:process:VDD:VIN:temperature
 CORNERS ?= tt:tt:1.8:3.3:27 ss_cold:ss:1.62:3.0:-40 ff_hot:ff:1.98:3.6:125
 
@@ -33,17 +36,13 @@ $(BUILD)/setup.stamp: requirements.txt
 # Run the tests, then the whole sign-off of both configurations
 check: all
 	$(PYTHON) -m pytest -q
-	status=0; \
-	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
-	exit $$status
+	$(SIGNOFF_RUNS)
 
 test: setup
 	$(PYTHON) -m pytest -q
 
 signoff: all
-	status=0; \
-	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
-	exit $$status
+	$(SIGNOFF_RUNS)
 
 # Run the whole rail at typical, start-up through the load step
 main: all

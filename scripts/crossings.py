@@ -164,12 +164,16 @@ BENCHES = [
 ]
 
 
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    return root
+
+
 def kit_lines(process, passives):
     """Model lines for one crossing, the way the sign-off corners load them."""
-    kit_root = os.environ.get("PDK_ROOT")
-    if not kit_root:
-        raise RuntimeError("PDK_ROOT is not set")
-    combined = Path(kit_root) / "sky130A" / "libs.tech" / "combined"
+    combined = Path(kit_root()) / "sky130A" / "libs.tech" / "combined"
     parameter = {"low": "low", "high": "high", "nominal": "nom"}[passives]
     rescap = {"low": "low", "high": "high", "nominal": "typical"}[passives]
     files = [
@@ -200,10 +204,7 @@ def kit_lines(process, passives):
 def kit_path(path):
     """Move a path under the decks' kit location to PDK_ROOT."""
     if path.startswith(KIT_IN_DECKS + "/"):
-        kit_root = os.environ.get("PDK_ROOT")
-        if not kit_root:
-            raise RuntimeError("PDK_ROOT is not set")
-        path = kit_root + path[len(KIT_IN_DECKS):]
+        path = kit_root() + path[len(KIT_IN_DECKS):]
     return path
 
 
