@@ -2,17 +2,12 @@
 
 ## Symptom
 
-The first full drawing of the sense core failed DRC in two places: the p+ implant of the divider's
-resistor array came too close to the implant of its guard ring, and the mcon that ties each ring to
-its met1 strap lacked met1 enclosure.
+The first full drawing of the sense core failed DRC in two places: the p+ implant (psdm) of the divider's resistor array stood too close to the implant of its guard ring, and the mcon that ties a guard ring to its met1 lacked met1 enclosure.
 
 ## Cause
 
-The resistor row's psdm was drawn 0.55 um past the poly heads without counting the ring's own
-implant, and the ring tie placed its mcon at the strap's edge.
+Both were spacings in `layout/sense.py` that were set without the neighbouring shape in view, the ring's implant in the first case and the met1 around the tie in the second.
 
 ## Fix
 
-`layout/sense.py` now sizes the array's implant against the ring and centres the tie's mcon inside
-its met1, and `signoff run signoff/sense.toml --only drc` reports no error in the KLayout deck or in
-Magic's rules.
+The script now keeps the array's implant clear of the ring's and encloses the tie's mcon in met1. `signoff run signoff/sense.toml` reports no DRC error in the KLayout deck or in Magic's rules.
