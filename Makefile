@@ -14,14 +14,15 @@ SIGNOFF_RUNS := status=0; for config in $(CONFIGS); do signoff run $$config || s
 CORNERS ?= tt:tt:1.8:3.3:27 ss_cold:ss:1.62:3.0:-40 ff_hot:ff:1.98:3.6:125
 
 PDK_ROOT ?= /opt/pdk
-export PDK_ROOT
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT FLOW_HOME
 CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 RAIL_NETLISTS := spice/kahlift.spice spice/pump.spice spice/phase_gen.spice spice/level_up.spice \
 	spice/level_down.spice spice/sense.spice spice/test_mux.spice \
 	$(BUILD)/ctrl/ctrl.spice benches/include/load.spice
 IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1 $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
 
-.PHONY: all setup ctrl bench layout picture crossings check test signoff main logic logic_gates level_shift precharge_pnp ctrl_tran clean
+.PHONY: all setup ctrl bench layout picture crossings check test signoff main logic logic_gates flow flow_report level_shift precharge_pnp ctrl_tran clean
 
 all: setup ctrl layout bench
 
@@ -86,15 +87,29 @@ crossings: ctrl
 	$(PYTHON) scripts/crossings.py doc/crossings.md
 
 # Run the testbench in Icarus on the RTL and on the synthesised gates
-logic:
+logic: ctrl
 	@mkdir -p $(BUILD)/logic
-	$(IVERILOG) -o $(BUILD)/logic/ctrl_tb.vvp tests/logic/ctrl_tb.sv rtl/ctrl.sv
-	set -o pipefail; vvp -n $(BUILD)/logic/ctrl_tb.vvp | tee $(BUILD)/logic/ctrl_tb.log
+	$(IVERILOG) -o $(BUILD)/logic/loop_rtl.vvp tests/logic/ctrl_tb.sv tests/logic/rail_model.sv rtl/ctrl.sv
+	$(IVERILOG) -o $(BUILD)/logic/loop_gates.vvp tests/logic/ctrl_tb.sv tests/logic/rail_model.sv $(BUILD)/ctrl/ctrl_syn.v
+	$(IVERILOG) -o $(BUILD)/logic/reset_gates.vvp tests/logic/ctrl_reset_tb.sv $(BUILD)/ctrl/ctrl_syn.v
+	$(IVERILOG) -o $(BUILD)/logic/reset_rtl.vvp tests/logic/ctrl_reset_tb.sv rtl/ctrl.sv
+	tests/logic/run.sh $(BUILD)/logic loop_rtl loop_gates reset_gates reset_rtl
 
 logic_gates: ctrl
 	@mkdir -p $(BUILD)/logic
-	$(IVERILOG) -o $(BUILD)/logic/ctrl_gates_tb.vvp tests/logic/ctrl_tb.sv $(BUILD)/ctrl/ctrl_syn.v
-	set -o pipefail; vvp -n $(BUILD)/logic/ctrl_gates_tb.vvp | tee $(BUILD)/logic/ctrl_gates_tb.log
+	$(IVERILOG) -o $(BUILD)/logic/loop_gates.vvp tests/logic/ctrl_tb.sv tests/logic/rail_model.sv $(BUILD)/ctrl/ctrl_syn.v
+	tests/logic/run.sh $(BUILD)/logic loop_gates
+
+# Run the control logic through the stock OpenROAD flow
+flow: $(BUILD)/flow/flow.stamp
+
+$(BUILD)/flow/flow.stamp: rtl/ctrl.sv flow/ctrl/config.mk flow/ctrl/constraint.sdc flow/ctrl/keep.tcl \
+		flow/ctrl/corner.tcl scripts/flow.sh
+	scripts/flow.sh $(BUILD)/flow
+
+# Print the route violations and the slack at each corner
+flow_report: flow
+	$(PYTHON) scripts/flow_report.py $(BUILD)/flow
 
 # Run a block bench at every corner
 # Each corner gets its own copy of the deck under build/benches, two folders

@@ -46,8 +46,10 @@ module ctrl (
 
     // Drive the CMP pin from its own buffer
     // The pin's 10 pF stays off the sample net that feeds the gate's latch.
+    // Use buf_16, the strongest hd buffer, because buf_4 is characterised up to
+    // 0.26 pF only. Even buf_16 stops at 5 pF, half the pin's load.
     (* keep *)
-    sky130_fd_sc_hd__buf_4 cmp_driver (
+    sky130_fd_sc_hd__buf_16 cmp_driver (
         .A (sample),
         .X (cmp)
     );

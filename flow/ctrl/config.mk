@@ -1,0 +1,30 @@
+# Kahlift ctrl on sky130hd
+
+CTRL_FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+CTRL_ROOT := $(abspath $(CTRL_FLOW_DIR)/../..)
+CTRL_LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME = ctrl
+export DESIGN_NICKNAME = ctrl
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(CTRL_ROOT)/rtl/ctrl.sv
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(CTRL_FLOW_DIR)/constraint.sdc
+
+# Corners
+# The kit has no ss view at the 1.62 V floor of the logic supply, so the slow
+# corner takes the 1.60 V view below it, where -40 C is slower than 100 C.
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(CTRL_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(CTRL_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# Floorplan
+export DIE_AREA = 0 0 60 60
+export CORE_AREA = 10.12 10.88 49.68 48.96
+
+# Timing repair
+export HOLD_SLACK_MARGIN = 0.1
+
+# Kept cells
+export PRE_FLOORPLAN_TCL = $(CTRL_FLOW_DIR)/keep.tcl
