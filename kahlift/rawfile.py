@@ -7,8 +7,10 @@ class RawFileError(ValueError):
     pass
 
 
-def read_raw(path):
-    """Return {vector name: numpy array} of the first real plot in a binary or ASCII raw file."""
+def read_raw(path, finite=True):
+    """Return {vector name: numpy array} of the first real plot in a binary or ASCII raw file.
+
+    With finite set, a NaN or infinite value anywhere fails the read."""
     with open(path, "rb") as handle:
         data = handle.read()
 
@@ -68,6 +70,6 @@ def read_raw(path):
         except (IndexError, ValueError) as error:
             raise RawFileError(f"{path}: ASCII data cut short or garbled ({error})") from error
 
-    if not np.all(np.isfinite(table)):
+    if finite and not np.all(np.isfinite(table)):
         raise RawFileError(f"{path}: data holds NaN or infinity")
     return {name: table[:, column].copy() for column, name in enumerate(names)}

@@ -1,0 +1,313 @@
+"""Cycle-by-cycle model of the pulse-skip loop."""
+
+import json
+import math
+from dataclasses import asdict, dataclass, fields
+
+import numpy as np
+
+from . import waveform
+
+CLOCK_HZ = 10e6
+STEP_S = 0.5e-9
+
+
+class ParameterError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Pump:
+    """Output and supply currents of the doubler with every pulse passed, at two forced outputs."""
+
+    vin_v: float
+    vout_low_v: float
+    vout_high_v: float
+    out_low_a: float
+    out_high_a: float
+    vin_low_a: float
+    vin_high_a: float
+    vdd_a: float
+    plate_rise_delay_s: float
+    plate_fall_delay_s: float
+
+    @property
+    def resistance_ohm(self):
+        return (self.vout_high_v - self.vout_low_v) / (self.out_low_a - self.out_high_a)
+
+    @property
+    def open_v(self):
+        return self.vout_low_v + self.out_low_a * self.resistance_ohm
+
+
+@dataclass(frozen=True)
+class Sense:
+    """Trip, divider, decision latency and noise of the sense core, referred to VOUT.
+
+    The latency tables hold the time from a VOUT step across the trip to ABOVE changing at the
+    flip-flop, one row for each depth of the VOUT level before the step and one column for each
+    overdrive after it."""
+
+    trip_v: float
+    divider_ohm: float
+    ratio: float
+    depth_v: tuple
+    overdrive_v: tuple
+    latency_rise_s: tuple
+    latency_fall_s: tuple
+    noise_v: float
+
+
+@dataclass(frozen=True)
+class Rail:
+    """Output node, load and quiescent draw with the pump held."""
+
+    output_capacitance_f: float
+    load_a: float
+    idle_vin_a: float
+    idle_vdd_a: float
+    vdd_v: float
+
+
+@dataclass(frozen=True)
+class Parameters:
+    pump: Pump
+    sense: Sense
+    rail: Rail
+
+
+# Packets
+
+def packet_charge(pump, vout):
+    """Charge of one packet: the doubler's output current at this VOUT over half a cycle,
+    q = (V_open - VOUT) / (2 f R_out)."""
+    return max(pump.open_v - vout, 0.0) / (2 * CLOCK_HZ * pump.resistance_ohm)
+
+
+def vin_charge(pump, vout):
+    """Charge that one passed clock pulse draws from VIN, on the line through both forced points."""
+    slope = (pump.vin_high_a - pump.vin_low_a) / (pump.vout_high_v - pump.vout_low_v)
+    return (pump.vin_low_a + slope * (vout - pump.vout_low_v)) / CLOCK_HZ
+
+
+# Comparator
+
+def latency(sense, depth, overdrive, rising):
+    """Step latency at this depth and overdrive: log-log in the overdrive, extended along the end
+    segments, and linear in the depth, held at the ends of the measured depths."""
+    table = np.asarray(sense.latency_rise_s if rising else sense.latency_fall_s)
+    drive = np.log(np.asarray(sense.overdrive_v))
+    level = math.log(max(overdrive, 1e-6))
+    rows = []
+    for row in np.log(table):
+        if level <= drive[0]:
+            value = row[0] + (row[1] - row[0]) / (drive[1] - drive[0]) * (level - drive[0])
+        elif level >= drive[-1]:
+            value = row[-1] + (row[-1] - row[-2]) / (drive[-1] - drive[-2]) * (level - drive[-1])
+        else:
+            value = float(np.interp(level, drive, row))
+        rows.append(math.exp(value))
+    return float(np.interp(depth, sense.depth_v, rows))
+
+
+class Comparator:
+    """Decision that follows VOUT across the trip.
+
+    Once VOUT has crossed the trip, the decision flips when the integral of
+    dt / latency(depth, overdrive) reaches one, where depth is the farthest VOUT went on the other
+    side since the last crossing. A step therefore flips it after exactly its measured latency,
+    and a return across the trip starts the count afresh."""
+
+    def __init__(self, sense, vout):
+        self.sense = sense
+        self.decision = vout > sense.trip_v
+        self.depth = abs(vout - sense.trip_v)
+        self.progress = 0.0
+
+    def advance(self, vout, step):
+        overdrive = vout - self.sense.trip_v
+        if (overdrive > 0) == self.decision:
+            self.depth = max(self.depth, abs(overdrive))
+            self.progress = 0.0
+            return self.decision
+        self.progress += step / latency(self.sense, self.depth, abs(overdrive), not self.decision)
+        if self.progress >= 1.0:
+            self.decision = not self.decision
+            self.depth = abs(overdrive)
+            self.progress = 0.0
+        return self.decision
+
+
+# Loop
+
+@dataclass
+class Trace:
+    time: np.ndarray
+    vout: np.ndarray
+    pulses: list
+
+
+def simulate(parameters, load_a, stop_s, vout_start=None, seed=1, noise=True):
+    """Run the loop from vout_start (the trip if None) for stop_s.
+
+    Each clock cycle the sample taken on the previous falling edge decides whether the pulse
+    passes. A passed pulse gives one packet after each GCLK edge, delayed by the plate drivers,
+    and a packet raises VOUT by q / C. VOUT falls by (load + VOUT / divider) / C between packets.
+    The comparator follows VOUT plus its noise, which is drawn once a clock cycle."""
+    pump, sense, rail = parameters.pump, parameters.sense, parameters.rail
+    random = np.random.default_rng(seed)
+    period = 1 / CLOCK_HZ
+    steps = int(round(stop_s / STEP_S))
+    per_period = int(round(period / STEP_S))
+    rise_step = int(round(pump.plate_rise_delay_s / STEP_S))
+    fall_step = per_period // 2 + int(round(pump.plate_fall_delay_s / STEP_S))
+
+    vout = sense.trip_v if vout_start is None else vout_start
+    offset = 0.0
+    comparator = Comparator(sense, vout)
+    sample = comparator.decision
+    passed = False
+    pulses = []
+    record = np.empty(steps)
+
+    for step in range(steps):
+        phase = step % per_period
+
+        # Decide the pulse on the rising edge
+        if phase == 0:
+            passed = not sample
+            if passed:
+                pulses.append(step * STEP_S)
+            if noise:
+                offset = random.normal(0.0, sense.noise_v)
+
+        # Deliver the packets
+        if passed and phase in (rise_step, fall_step):
+            vout += packet_charge(pump, vout) / rail.output_capacitance_f
+
+        # Droop by the load and the divider
+        vout -= (load_a + vout / sense.divider_ohm) * STEP_S / rail.output_capacitance_f
+
+        # Follow the comparator
+        decision = comparator.advance(vout + offset, STEP_S)
+
+        # Sample on the falling edge
+        if phase == per_period // 2:
+            sample = decision
+
+        record[step] = vout
+
+    return Trace(np.arange(steps) * STEP_S, record, pulses)
+
+
+def loop_figures(parameters, trace, begin, load_a):
+    """Mean, ripple and efficiency over the whole skip cycles after begin."""
+    pump, rail = parameters.pump, parameters.rail
+    starts = waveform.cycle_starts(np.array(trace.pulses), 1 / CLOCK_HZ)
+    first, last = waveform.window_cycles(starts, begin, trace.time[-1])
+    mean = waveform.interval_mean(trace.time, trace.vout, first, last)
+    ripple = waveform.interval_span(trace.time, trace.vout, first, last)
+    pulses = [pulse for pulse in trace.pulses if first <= pulse < last]
+    duration = last - first
+    vin_current = sum(vin_charge(pump, float(np.interp(pulse, trace.time, trace.vout))) for pulse in pulses) / duration
+    vdd_current = pump.vdd_a * len(pulses) / (duration * CLOCK_HZ)
+    power_in = pump.vin_v * (vin_current + rail.idle_vin_a) + rail.vdd_v * (vdd_current + rail.idle_vdd_a)
+    return {
+        "vout_mean_v": mean,
+        "ripple_mv": 1e3 * ripple,
+        "efficiency_pct": 100 * mean * load_a / power_in,
+        "pulse_share_pct": 100 * len(pulses) / (duration * CLOCK_HZ),
+    }
+
+
+# Trip
+
+def draw_trips(offset_mean_v, offset_sigma_v, ratio_mean, ratio_sigma, shift_sigma_v, reference_v, count, seed):
+    """Monte Carlo of the trip: (VREF + comparator offset) / divider ratio, plus a process shift."""
+    random = np.random.default_rng(seed)
+    offset = random.normal(offset_mean_v, offset_sigma_v, count)
+    ratio = random.normal(ratio_mean, ratio_sigma, count)
+    shift = random.normal(0.0, shift_sigma_v, count)
+    return (reference_v + offset) / ratio + shift
+
+
+def trip_yield(trips, centre, window):
+    """Share of trips inside centre +- window, in percent."""
+    trips = np.asarray(trips)
+    return 100.0 * float(np.count_nonzero(np.abs(trips - centre) <= window)) / len(trips)
+
+
+# Parameter files
+
+def save_parameters(parameters, path):
+    with open(path, "w") as handle:
+        json.dump(asdict(parameters), handle, indent=1)
+
+
+def _numbers(values, where):
+    """A list of finite numbers, or a list of such lists, as tuples."""
+    if not values:
+        raise ParameterError(f"{where}: empty list")
+    if all(isinstance(item, list) for item in values):
+        return tuple(_numbers(item, where) for item in values)
+    if not all(isinstance(item, (int, float)) and not isinstance(item, bool) and math.isfinite(item)
+               for item in values):
+        raise ParameterError(f"{where}: not a list of numbers")
+    return tuple(float(item) for item in values)
+
+
+def _build(kind, values, where):
+    if not isinstance(values, dict):
+        raise ParameterError(f"{where}: not a table")
+    names = [field.name for field in fields(kind)]
+    missing = [name for name in names if name not in values]
+    unknown = [name for name in values if name not in names]
+    if missing or unknown:
+        raise ParameterError(f"{where}: missing {missing}, unknown {unknown}")
+    built = {}
+    for name in names:
+        value = values[name]
+        if isinstance(value, list):
+            built[name] = _numbers(value, f"{where}.{name}")
+        elif isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value):
+            built[name] = float(value)
+        else:
+            raise ParameterError(f"{where}.{name}: not a finite number ({value!r})")
+    return kind(**built)
+
+
+def load_parameters(path):
+    """Read a parameter file; a missing, partial or garbled file raises ParameterError."""
+    try:
+        with open(path) as handle:
+            data = json.load(handle)
+    except (OSError, json.JSONDecodeError) as error:
+        raise ParameterError(f"{path}: {error}") from error
+    if not isinstance(data, dict) or set(data) != {"pump", "sense", "rail"}:
+        raise ParameterError(f"{path}: needs exactly the tables pump, sense and rail")
+    parameters = Parameters(_build(Pump, data["pump"], "pump"), _build(Sense, data["sense"], "sense"),
+                            _build(Rail, data["rail"], "rail"))
+    check(parameters)
+    return parameters
+
+
+def check(parameters):
+    """Reject values that no working block gives."""
+    pump, sense, rail = parameters.pump, parameters.sense, parameters.rail
+    if not pump.vout_high_v > pump.vout_low_v or not pump.out_low_a > pump.out_high_a > 0:
+        raise ParameterError("pump: the output current must fall as the forced output rises")
+    if not pump.open_v > pump.vout_high_v:
+        raise ParameterError("pump: open-circuit voltage below the forced output")
+    shape = (len(sense.depth_v), len(sense.overdrive_v))
+    for name in ("latency_rise_s", "latency_fall_s"):
+        table = getattr(sense, name)
+        if len(table) != shape[0] or any(len(row) != shape[1] for row in table):
+            raise ParameterError(f"sense: {name} needs one row a depth and one column an overdrive")
+        if min(min(row) for row in table) <= 0:
+            raise ParameterError(f"sense: {name} holds a latency that is not positive")
+    if min(shape) < 2 or np.any(np.diff(sense.depth_v) <= 0) or np.any(np.diff(sense.overdrive_v) <= 0):
+        raise ParameterError("sense: depths and overdrives must be two or more, rising")
+    if sense.divider_ohm <= 0 or sense.ratio <= 0 or sense.noise_v < 0:
+        raise ParameterError("sense: divider and ratio must be positive and noise not negative")
+    if rail.output_capacitance_f <= 0 or rail.load_a < 0:
+        raise ParameterError("rail: output capacitance must be positive and load not negative")
