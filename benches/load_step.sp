@@ -1,11 +1,11 @@
 * Kahlift load step from 10 uA to 300 uA and back
 .param t_ramp=2u t_bias=1u ibias_level=2u t_release=8u
-.param t_up=50u t_down=66u t_stop=100u t_settle=30u t_settle_heavy=12u
+.param t_up=56u t_down=72u t_stop=108u t_settle=36u t_settle_heavy=12u
 
 * Settling windows
-* At ff_hot the first light-load skip cycle after start-up lasts 17 us, so each
-* light window holds 30 us. The heavy window is short because the pump runs
-* nearly every cycle there and costs most of the run time.
+* At ff_hot a light-load skip cycle lasts up to 17 us, so each light window holds
+* 36 us and always contains two cycle starts. The heavy window is short because
+* the pump runs nearly every cycle there and costs most of the run time.
 
 .include benches/include/load.spice
 .include spice/kahlift.spice

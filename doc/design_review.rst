@@ -93,7 +93,7 @@ Findings on the plan
      - CMP driven from the sampling flip-flop's own net slows it to 90 ns and gives runt clock
        pulses.
      - minor
-     - CMP has its own buffer (buf_4), so the sample net stays fast.
+     - CMP has its own buffer (buf_4, then buf_16 after case F1), so the sample net stays fast.
      - The ctrl block bench at ss_cold shows the sample rising in 0.19 ns while CMP takes 34 ns into
        10 pF, with no runt pulse. The whole-rail benches run the same synthesised cells.
    * - 11
@@ -213,3 +213,49 @@ sense core extracted and every other block as its schematic. The start-up figure
      - ``stack_ramp`` in ``signoff/sense.toml`` gives 292, 232 and 208 mV at tt, ss_cold and
        ff_hot against 500 mV, and the planted shared-diffusion layout gives up to 6.4 V. In the
        rail, ``startup`` keeps the stack within 0.30 V of VIN.
+
+Cases from the model, the logic's flow and the tests
+----------------------------------------------------
+
+These were found while the model, the logic's bench and the flow were built. The first row changes
+the control logic's CMP driver, so it is reviewed like a change of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - F1
+     - The stock flow's placer removes the CMP buffer, because Yosys's ``keep`` does not reach the
+       OpenROAD database, and the resizer then crashes on the sample net with the pin's 10 pF on it
+       (RSZ-2008). The kit characterises buf_4 only up to 0.26 pF.
+     - serious
+     - The CMP driver is sky130_fd_sc_hd__buf_16, kept by ``set_dont_touch`` on the cell and the
+       ``cmp`` net after its supply pins are connected (``flow/ctrl/keep.tcl``). The clock gate is
+       not marked, because the tree builder must reconnect its clock pin.
+     - ``make -s flow_report``: 0 route violations, setup slack 40.06 and 40.11 ns and hold slack
+       0.63 and 0.14 ns at the slow and fast corners with a 5 % derate. The cell still breaks its
+       Liberty limits, 10 pF against 5 pF and 19.9 ns of slew against 9.75 ns at the slow corner,
+       which stays listed in ``signoff/pending`` (cmp_pin_drive). The tester reads CMP 10 us after
+       each step, and ``trip_search`` on transistors reads it right at every corner.
+   * - F2
+     - A model whose comparator latency comes from VOUT steps that all start 60 mV from the trip
+       gives a ripple 26 % above the transistors' at VIN 3.0 V, 300 uA, typical.
+     - serious
+     - The latency is measured from depths of 15, 30 and 60 mV, and the model reads it against the
+       depth that VOUT reached before each crossing (note model_latency_depth).
+     - ``signoff sim signoff/kahlift.toml model --corner tt``: model ripple 91.1, 136.2 and
+       173.6 mV against 80.4, 116.6 and 162.1 mV on transistors at VIN 3.0, 3.3 and 3.6 V, so
+       ripple_error_pct is 16.8 % against 20 %.
+   * - F3
+     - A reset test that starts the clock from x lets Icarus read x to 0 on CLK as a falling edge,
+       which hides a missing asynchronous reset in the RTL run.
+     - minor
+     - The reset bench probes the registers at 0.5 ns, drives CLK low at 1 ns with ABOVE still x,
+       and asserts reset at 2 ns (note logic_reset_clock_step).
+     - ``make -s logic``: unknown_outputs 0 on the gates and on the RTL. A copy with a synchronous
+       reset gave 775 failures and 2 unknown outputs.

@@ -6,6 +6,7 @@ import sys
 
 from .netlist import high_voltage_devices, save_list
 from .rawfile import read_raw
+from .spicejobs import JobError, environment
 from .stress import run_stress, worst
 
 SEARCH_LOW = 4.87
@@ -17,15 +18,8 @@ FIRST_DWELL = 20e-6
 STEP_DWELL = 10e-6
 
 
-class SearchError(RuntimeError):
+class SearchError(JobError):
     pass
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SearchError(f"{name} is not set")
-    return value
 
 
 def write_deck(path, header, netlist, root, vdd, vlogic):
