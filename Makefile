@@ -22,7 +22,7 @@ RAIL_NETLISTS := spice/kahlift.spice spice/pump.spice spice/phase_gen.spice spic
 	$(BUILD)/ctrl/ctrl.spice benches/include/load.spice
 IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1 $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
 
-.PHONY: all setup ctrl bench layout picture crossings check test signoff main logic logic_gates flow flow_report level_shift precharge_pnp ctrl_tran clean
+.PHONY: all setup ctrl bench layout picture plots crossings check test signoff main logic logic_gates flow flow_report level_shift precharge_pnp ctrl_tran clean
 
 all: setup ctrl layout bench
 
@@ -81,6 +81,10 @@ picture: doc/img/sense_layout.png
 doc/img/sense_layout.png: $(BUILD)/gds/sense.gds layout/picture.py
 	@mkdir -p doc/img
 	$(PYTHON) layout/picture.py $< $@
+
+# Run the datasheet's benches at typical and draw its plots
+plots: all picture
+	$(PYTHON) scripts/plots.py $(BUILD)/plots doc/img
 
 # Run each block's shortest bench at the crossings and write the table
 crossings: ctrl

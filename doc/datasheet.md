@@ -1,0 +1,199 @@
+# Kahlift datasheet
+
+Kahlift is a regulated 5.0 V gate-drive rail for SKY130. It doubles a 3.0 to 3.6 V supply with
+on-chip MIM capacitors and holds its output at 5.00 V within 100 mV for loads up to 300 uA, so that
+the 5 V output switches of a driver get their full gate overdrive. The pump is a symmetric
+cross-coupled two-branch doubler that feeds the output capacitor in both clock phases. A
+res_high_po divider and a PMOS-input comparator compare the rail with a 1.2 V reference, and a
+flip-flop on the 1.8 V logic supply masks whole clock cycles while the rail is above its trip
+(pulse skip). A production test mode brings the divider tap to a pin, so that a tester can find the
+trip with the rail forced.
+
+```
+ CLK ─┬─► ctrl (VDD) ──GCLK──► level_up ──► phase_gen (VIN) ──BOTA/BOTB──► pump ──► VOUT
+      │    ▲   │ EN_A EN_B MUX_EN ─► level_up ─┘                               │
+      │    │   └─► CMP pin                                                    divider
+      │  level_down ◄── comparator (VIN) ◄── TAPI ◄────────────────────────────┘
+      │                    ▲ VREF, IBIAS          └──► test_mux ──► TAP pin
+```
+
+Every device is a sky130_fd_pr g5v0d10v5 transistor, every capacitor cap_mim_m3_1 and every
+resistor res_high_po. The control logic is sky130_fd_sc_hd. The divider and the comparator are one
+drawn and extracted block (the sense core). The pump, the phase generator and the level shifters
+are characterised as schematics with estimated wire loads.
+
+## Pins
+
+| Pin | Direction | Range | Notes |
+|---|---|---|---|
+| VIN | supply | 3.0 to 3.6 V | pump, drivers, comparator; see decoupling below |
+| VDD | supply | 1.62 to 1.98 V | control logic and the shifters' inputs |
+| VSS | ground | 0 V | |
+| VOUT | output | 5.00 V, up to 300 uA | gate-drive rail; forced by the tester in mode 01 |
+| CLK | input | 10 MHz, 0 to VDD | pump clock, 50 % duty |
+| VREF | input | 1.2 V | reference; the pin draws no DC current |
+| IBIAS | input | 2 uA into the pin | comparator bias |
+| RESET_N | input | 0 to VDD | low masks the clock and clears CMP |
+| TEST1, TEST0 | input | 0 to VDD | test mode, see below |
+| TAP | analog output | about 1.2 V | divider tap, connected in mode 01 only |
+| CMP | output | 0 to VDD | comparator decision, sampled on the falling CLK edge |
+
+## Modes
+
+| TEST1 TEST0 | Mode | Pump | TAP pin |
+|---|---|---|---|
+| 00 | normal | both branches, pulse skip | off |
+| 01 | trip test | clock masked, VOUT forced through its pad | on |
+| 10 | branch A alone | bottom plate B floats | off |
+| 11 | branch B alone | bottom plate A floats | off |
+
+While RESET_N is low, the clock is masked and VOUT precharges through an n+ to p-well junction to
+about VIN less 0.5 V. After release the pump runs every cycle until the rail reaches its trip. In
+the single-branch modes the rail still regulates, with half the pump's strength.
+
+## Electrical characteristics
+
+Conditions are VIN 3.0 to 3.6 V, VDD 1.62 to 1.98 V and loads of 10 to 300 uA, unless a row says
+otherwise. Minimum and maximum are taken over the three corners tt (3.3 V, 1.8 V, 27 C), ss_cold
+(3.0 V, 1.62 V, -40 C, low MIM and poly) and ff_hot (3.6 V, 1.98 V, 125 C, high MIM and poly) and
+over every supply and load point that the row names; typical is tt. The Source column says where
+each figure comes from. "Rail" means the whole rail on transistors in ngspice, with the sense
+core extracted (capacitance only) and the other blocks as schematics, run by
+`signoff run signoff/kahlift.toml`; the bench is named after the slash. "Model" means the loop
+model in `kahlift/model.py`, fed by its block simulations in the same run.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Mean output | after settling | 4.962 | 4.967 to 5.017 | 5.017 | V | rail / regulation |
+| Ripple, peak to peak | after settling | 48 | 48 to 162 | 162 | mV | rail / regulation |
+| Load-step error | start-up at 10 uA, step to 300 uA and back | 19.0 | 19.0 | 70.0 | mV | rail / load_step |
+| Start-up to within 5.00 V +-100 mV | 300 uA, from reset release | 4.9 | 5.5 | 11.7 | us | rail / startup |
+| Efficiency | 300 uA, VIN 3.3 V, from VIN and VDD | 67.5 | 68.0 | 68.0 | % | rail / regulation |
+| No-load current | VIN 3.3 V, VIN and VDD together | | 23.9 | | uA | rail / regulation |
+| Static trip | nominal devices, mux off | 4966.9 | 4970.9 | 4972.4 | mV | rail / trip_static |
+| Trip sigma, untrimmed | 30 mismatch samples (seeds 1 to 30) | | 11.8 | | mV | rail / trip_static |
+| Trip sigma, untrimmed | 60 samples (seeds 1 to 60), extracted core | | 10.4 | | mV | model / yield |
+| Comparator offset, systematic | nominal devices | | -0.43 | | mV | model / yield |
+| Trip yield within nominal +-50 mV | 10^6 draws | | 99.9994 | | % | model / yield |
+| Trip yield within 5.00 V +-50 mV | 10^6 draws | | 96.4 | | % | model / yield |
+| Comparator noise, referred to VOUT | estimate from .noise, 1 kHz to 10 GHz, typical process | 0.45 | 0.61 | 1.39 | mV rms | model / model (VIN 3.0 to 3.6 V) |
+| Trip search against static trip | mode 01, tester sequence below | 0.53 | 0.76 | 0.76 | mV | rail / trip_search |
+| Mean output, modes 10 and 11 | 100 uA | 4.971 | 4.978, 4.984 | 4.992 | V | rail / test_modes |
+| Largest VOUT excursion after a mode change | 100 uA, walk 00, 10, 11, 00, 01, 00 | 53 | 62 | 139 | mV | rail / test_modes |
+| VOUT with IBIAS missing or late | VIN 3.6 V | 5.07 | 5.08 | 5.09 | V | rail / startup_bias |
+
+The load-step maximum of 70 mV at ff_hot comes from one burst of four pulses after the return to
+10 uA, which a coarse simulator step across a clock edge causes in the sampling flip-flop. The other
+corners give 19.0 and 38.2 mV.
+
+The comparator noise is an estimate from ngspice's `.noise` at the trip, because ngspice has no
+periodic noise analysis and its devices are silent in transient. It is the PRE node's output noise
+from 1 kHz to 10 GHz, referred to VOUT by the preamp's static gain. The divider's poly resistors
+make 44 % of it. The trip yield extends a Gaussian fitted to 60 samples of the extracted core, so
+its tail is an extrapolation.
+
+The model's ripple at 300 uA, typical, lies above the transistors' at every supply:
+
+| VIN | Model ripple | Rail ripple | Difference | Model mean | Rail mean |
+|---|---|---|---|---|---|
+| 3.0 V | 91.1 mV | 80.4 mV | 13.2 % | 4.967 V | 4.967 V |
+| 3.3 V | 136.2 mV | 116.6 mV | 16.8 % | 4.979 V | 4.980 V |
+| 3.6 V | 173.6 mV | 162.1 mV | 7.1 % | 4.996 V | 4.986 V |
+
+## Absolute maximum ratings
+
+The ratings are the edges of the range that was simulated, not a characterised breakdown. No
+bench drove VIN above 3.6 V, VDD above 1.98 V or the temperature beyond -40 to 125 C.
+
+| Quantity | Rating | Worst seen in any bench |
+|---|---|---|
+| VIN | 3.6 V | |
+| VDD | 1.98 V | |
+| Gate to any terminal, every g5v0d10v5 device | 5.5 V | 5.14 V (test_modes, ff_hot) |
+| Junction, including wells and deep n-well to substrate | 10.5 V | 6.11 V (test_modes, ff_hot) |
+| VOUT forced in mode 01 | 4.87 to 5.07 V as searched | |
+
+## Supply current and decoupling
+
+The pump draws VIN current in spikes at each bottom-plate edge. With the bench's 0.5 Ohm source,
+the highest VIN current is 38.7 mA at VIN 3.6 V and 17.6 mA at 3.0 V (typical, 300 uA, the
+rail runs of the model bench), and VIN dips by 19 mV. Each passed clock pulse draws 244 pC from VIN at 3.6 V and
+4.86 V output (pump bench of the model), about 122 pC at each plate edge. To hold the dip at each
+edge below 50 mV you need at least 2.5 nF of decoupling on VIN close to the pump, or a supply whose
+impedance stays below 0.5 Ohm up to about 1 GHz. VDD carries at most 2.3 mA in spikes at the clock
+edges.
+
+## Area
+
+| Item | Area |
+|---|---|
+| Drawn sense core (divider, comparator, bias and leaker) | 158.5 x 116.8 um, 18519 um^2 |
+| Flying capacitors, 2 x 25 pF of cap_mim_m3_1 (10 plates of 50 x 50 um) | 25000 um^2 of plate |
+| Output capacitor, 2.0 nF of cap_mim_m3_1 (100 plates of 100 x 100 um) | 1.0 mm^2 of plate |
+
+The pump, the phase generator, the level shifters and the control logic are not drawn yet. The
+control logic through the stock flow holds 37 cells (16 of them taps) in a 60 x 60 um block with
+a cell area of 287 um^2.
+
+![Drawn sense core](img/sense_layout.png)
+
+## Production test: the trip search
+
+The tester finds the trip with the rail forced and the pump masked. It reads CMP high (above VDD/2)
+as "VOUT is above the trip".
+
+1. Hold RESET_N low and set TEST1 TEST0 to 01. MUX_EN rises at once and the clock stays masked.
+2. Force VOUT through the pad with a source of at most 10 Ohm, at 4.97 V (the middle of the
+   search range 4.87 to 5.07 V).
+3. Release RESET_N 1 us after the mode is set, and wait 20 us. The tap's 180 kOhm and the TAP
+   pin's 10 pF need this to settle to within 1 mV.
+4. Read CMP. If it is high, the trip lies below the forced level, so the level becomes the upper
+   bound; otherwise it becomes the lower bound. Force the middle of the new bounds.
+5. Wait 10 us and repeat from step 4, ten steps in all.
+6. The trip is the middle of the last bounds, to 0.2 mV (0.2 V over 2^10).
+
+`kahlift/trip_search.py` runs this sequence on the whole rail. It ends within 0.76 mV of the
+static trip at every corner (table above).
+
+## Application circuit
+
+Connect VIN to the 3.0 to 3.6 V supply with the decoupling above, VDD to the logic supply, and
+VSS to the common ground. Drive CLK with the 10 MHz logic clock, VREF with the 1.2 V reference and
+IBIAS with a 2 uA sink into the pin. Tie TEST1 and TEST0 low in the application and leave TAP
+unconnected. Hold RESET_N low until both supplies and the bias are up, then release it. VOUT feeds
+the gate drivers of the 5 V output switches. The characterisation load is a 5 V inverter driving a
+2000/0.5 um NMOS gate, plus a current sink of 10 to 300 uA. The 2.0 nF output capacitor is on chip,
+so VOUT needs no external capacitor. If IBIAS is missing, the comparator reads "above" and the pump
+stays masked, so VOUT stays near its precharge level and never runs away.
+
+## Plots
+
+The plots are generated by `make plots`, which runs the benches `model`, `yield`, `startup`,
+`load_step` and `regulation` at typical with `signoff sim` and draws from their waveforms and
+figures. Each PNG names its run in its Description text.
+
+![Start-up](img/startup.png)
+
+![Load step](img/load_step.png)
+
+![Ripple and efficiency against load](img/ripple_efficiency.png)
+
+The ripple and efficiency curves between the measured points come from the model, swept over the
+load at each supply. The model's ripple is steppy, because a burst holds a whole number of pulses.
+
+![Trip histogram](img/trip_histogram.png)
+
+## Control logic
+
+The logic synchronises ABOVE on the falling CLK edge, gates CLK with the kit's integrated clock
+gate while the sample is low, decodes the test mode and drives CMP from the sample through
+sky130_fd_sc_hd__buf_16. A self-checking bench closes the loop around a behavioural rail in
+SystemVerilog and checks every mode, every change of mode with the rail running and reset in every
+phase of the clock, with no failure, and the reset test leaves no output unknown on the RTL or on
+the gates. Through the stock OpenROAD flow with a 5 % derate it routes with no violation, with
+40.06 ns of setup and 0.63 ns of hold slack at the slow corner (ss, -40 C, 1.60 V) and 40.11 ns
+and 0.14 ns at the fast corner (ff, -40 C, 1.95 V).
+
+The CMP pin's 10 pF is twice the largest load that the kit characterises for buf_16, so CMP's
+edges are about 20 ns at the slow corner and the cell runs outside its characterised range. This
+is listed as open in `signoff/pending`. The tester reads CMP only after each 10 us dwell.
