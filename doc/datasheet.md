@@ -109,7 +109,7 @@ bench drove VIN above 3.6 V, VDD above 1.98 V or the temperature beyond -40 to 1
 |---|---|---|
 | VIN | 3.6 V | |
 | VDD | 1.98 V | |
-| Gate to any terminal, every g5v0d10v5 device | 5.5 V | 5.14 V (test_modes, ff_hot) |
+| Gate to any terminal, every g5v0d10v5 device | 5.5 V | 5.17 V (load_step, ff_hot) |
 | Junction, including wells and deep n-well to substrate | 10.5 V | 6.11 V (test_modes, ff_hot) |
 | VOUT forced in mode 01 | 4.87 to 5.07 V as searched | |
 
