@@ -2,7 +2,6 @@
 
 import glob
 import os
-import re
 import subprocess
 import sys
 
@@ -14,18 +13,20 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from kahlift import model  # noqa: E402
+from kahlift.model_bench import SUPPLIES, label  # noqa: E402
 from kahlift.rawfile import read_raw  # noqa: E402
+from kahlift.spicejobs import FIGURE  # noqa: E402
 
 CONFIG = "signoff/kahlift.toml"
+# Bench, parallel runs and extra arguments
 RUNS = {
-    "model": [],
-    "yield": [],
-    "startup": ["--at", "vdd=3.3"],
-    "load_step": [],
-    "regulation": ["-j", "4"],
+    "model": (1, []),
+    "yield": (1, []),
+    "startup": (1, ["--at", "vdd=3.3"]),
+    "load_step": (1, []),
+    "regulation": (4, []),
 }
 LOADS_UA = (10, 20, 50, 100, 150, 200, 250, 300)
-SUPPLIES = ("30", "33", "36")
 SIZE = (6.4, 3.6)
 DPI = 100
 plt.rcParams.update({"axes.titlesize": 9, "font.size": 9})
@@ -34,9 +35,9 @@ plt.rcParams.update({"axes.titlesize": 9, "font.size": 9})
 def run_benches(build):
     """Run each bench at typical in its own folder, all at once, and wait for them."""
     processes = {}
-    for bench, extra in RUNS.items():
+    for bench, (workers, extra) in RUNS.items():
         out = os.path.join(build, bench)
-        command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", "--out", out] + (extra if "-j" in extra else ["-j", "1"] + extra)
+        command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", "--out", out, "-j", str(workers)] + extra
         print(f"plots: {' '.join(command)}", flush=True)
         log = open(os.path.join(build, f"{bench}.log"), "w")
         processes[bench] = (subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT), log)
@@ -58,9 +59,9 @@ def run_folder(build, bench, pattern="tt*"):
 def printed(folder, name, log="command.log"):
     with open(os.path.join(folder, log)) as handle:
         for line in handle:
-            match = re.match(rf"^{name} = (\S+)$", line.strip())
-            if match:
-                return float(match.group(1))
+            match = FIGURE.match(line.strip())
+            if match and match.group(1) == name:
+                return float(match.group(2))
     raise SystemExit(f"plots: {folder} printed no {name}")
 
 
@@ -114,18 +115,19 @@ def model_sweep(parameters, load):
 
 def plot_ripple_efficiency(build, out):
     folder = run_folder(build, "model")
-    figure, (ripple, efficiency) = plt.subplots(1, 2, figsize=(SIZE[0], SIZE[1]))
-    for tag in SUPPLIES:
+    figure, (ripple, efficiency) = plt.subplots(1, 2, figsize=SIZE)
+    for vin in SUPPLIES:
+        tag = label(vin)
         parameters = model.load_parameters(os.path.join(folder, f"parameters_{tag}.json"))
         figures = [model_sweep(parameters, 1e-6 * load) for load in LOADS_UA]
-        print(f"plots: model at {tag[0]}.{tag[1]} V swept", flush=True)
-        label = f"{tag[0]}.{tag[1]} V"
-        line = ripple.plot(LOADS_UA, [f["ripple_mv"] for f in figures], ".-", label=f"VIN {label}")[0]
+        print(f"plots: model at {vin} V swept", flush=True)
+        line = ripple.plot(LOADS_UA, [f["ripple_mv"] for f in figures], ".-", label=f"VIN {vin} V")[0]
         efficiency.plot(LOADS_UA, [f["efficiency_pct"] for f in figures], ".-", color=line.get_color())
         ripple.plot([300], [printed(folder, f"rail_ripple_{tag}_mv")], "o", color=line.get_color())
         efficiency.plot([300], [printed(folder, f"rail_efficiency_{tag}_pct")], "o", color=line.get_color())
-        if tag != "33":
-            rail = run_folder(build, "regulation", f"tt_iload_10u_vdd_{tag[0]}.{tag[1]}")
+        # The regulation bench runs only the supply ends
+        if vin in (min(SUPPLIES), max(SUPPLIES)):
+            rail = run_folder(build, "regulation", f"tt_iload_10u_vdd_{vin}")
             ripple.plot([10], [printed(rail, "ripple_mv", "post.log")], "s", color=line.get_color())
             efficiency.plot([10], [printed(rail, "efficiency_pct", "post.log")], "s", color=line.get_color())
     ripple.axhline(200, color="0.5", ls="--", lw=0.8)
