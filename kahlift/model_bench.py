@@ -1,5 +1,6 @@
-"""Model bench: block parameters, the loop model and the rail on transistors at three supplies."""
+"""Model bench: block parameters, the loop model and the rail on transistors."""
 
+import argparse
 import math
 import os
 import sys
@@ -7,13 +8,12 @@ import sys
 import numpy as np
 
 from . import model
-from .post import regulation_figures
+from .post import deck_parameters, need, regulation_figures
 from .rawfile import read_raw
 from .spicejobs import Job, JobError, compose, environment, read_body, run_all, wait
 
 SUPPLIES = (3.0, 3.3, 3.6)
 LOAD = "300u"
-LOAD_A = 300e-6
 VREF = 1.2
 PAD_OHM = 10
 FORCED = (4.85, 5.10)
@@ -25,6 +25,7 @@ NOISE_BAND = (1e3, 10e9)
 SETTLE_S = 5e-6
 MEASURE_S = 20e-6
 SEED = 1
+RAIL_DECK = "benches/regulation.sp"
 
 PUMP_FIGURES = ("out_low_a", "out_high_a", "pump_low_a", "pump_high_a", "phase_low_a", "phase_high_a",
                 "vdd_low_a", "vdd_high_a", "vout_low_v", "vout_high_v", "vin_low_v", "plate_rise_delay_s",
@@ -96,11 +97,11 @@ def latency_deck(trip_source, logic_half):
 # Figures from the runs
 
 def noise_figures(folder, sense_transfer):
-    """Comparator noise from .noise at the trip, integrated over the band and referred to VOUT.
+    """Comparator noise from .noise at the trip, integrated over the band, and the preamp's gain.
 
     The band runs from NOISE_BAND[0], below which noise counts as a drift of the trip, to far
     above the preamp's pole, because the decision samples PRE at the clock and so folds in all
-    of the preamp's bandwidth. PRE noise is referred to VOUT by the static gain at the trip."""
+    of the preamp's bandwidth. The gain is the slope of PRE against VOUT along the sweep."""
     path = os.path.join(folder, "noise.txt")
     if not os.path.isfile(path):
         raise JobError(f"{path} was not written")
@@ -109,6 +110,8 @@ def noise_figures(folder, sense_transfer):
         raise JobError(f"{path}: expected four columns")
     frequency, density = table[:, 0], table[:, 3]
     band = (frequency >= NOISE_BAND[0]) & (frequency <= NOISE_BAND[1])
+    if np.count_nonzero(band) < 2 or not np.all(np.isfinite(density[band])):
+        raise JobError(f"{path}: fewer than two finite points inside the band")
     squared, points = density[band] ** 2, frequency[band]
     power = float(np.sum(np.diff(points) * (squared[1:] + squared[:-1]) / 2))
     vout, pre = sense_transfer
@@ -128,6 +131,8 @@ def resistor_noise_share(folder, total):
         raise JobError("the .noise run lists no resistor contribution")
     if not all(np.all(np.isfinite(totals[name])) for name in resistors):
         raise JobError("a resistor's noise total is not finite")
+    if not total > 0:
+        raise JobError("the total PRE noise is not positive")
     power = sum(float(totals[name][0]) ** 2 for name in resistors)
     return 100 * math.sqrt(power) / total, len(resistors)
 
@@ -142,11 +147,29 @@ def transfer(folder):
     return table[:, 0], table[:, 1]
 
 
-def build_parameters(vlogic, pump_run, idle_run, static_run, static_folder, latency_run, latency_names,
-                     trip_source):
-    vout, pre = transfer(static_folder)
+def output_from_forced(forced, divider_ohm):
+    """VOUT behind the pad for a forcing level, the divider's current flowing through the pad."""
+    return forced / (1 + PAD_OHM / divider_ohm)
+
+
+def forced_from_output(vout, divider_ohm):
+    return vout * (1 + PAD_OHM / divider_ohm)
+
+
+def output_capacitance(idle, divider_ohm):
+    """C_out from the droop with the pump held: the load and the divider discharge it.
+
+    The divider's current is taken at the mean VOUT of the droop."""
+    if not idle["slope_v_per_s"] > 0:
+        raise JobError("VOUT did not fall while the pump was held")
+    middle = 0.5 * (idle["vout_start_v"] + idle["vout_end_v"])
+    return (idle["load_a"] + middle / divider_ohm) / idle["slope_v_per_s"]
+
+
+def build_parameters(vlogic, pump_run, idle_run, static_run, static_folder, latency_run, latency_names):
     # The sweep runs the forcing source, so VOUT lies one pad drop below it
-    vout = vout - PAD_OHM * vout / static_run["divider_ohm"]
+    forced, pre = transfer(static_folder)
+    vout = output_from_forced(forced, static_run["divider_ohm"])
     pre_noise, gain = noise_figures(static_folder, (vout, pre))
     trip = static_run["trip_v"]
     gain_at_trip = float(np.interp(trip, vout, gain))
@@ -176,10 +199,9 @@ def build_parameters(vlogic, pump_run, idle_run, static_run, static_folder, late
         latency_fall_s=tables["fall"],
         noise_v=pre_noise / gain_at_trip,
     )
-    load = idle_run["load_a"]
     rail = model.Rail(
-        output_capacitance_f=(load + idle_run["vout_start_v"] / static_run["divider_ohm"]) / idle_run["slope_v_per_s"],
-        load_a=load,
+        output_capacitance_f=output_capacitance(idle_run, static_run["divider_ohm"]),
+        load_a=idle_run["load_a"],
         idle_vin_a=idle_run["vin_a"],
         idle_vdd_a=idle_run["vdd_a"],
         vdd_v=vlogic,
@@ -188,68 +210,99 @@ def build_parameters(vlogic, pump_run, idle_run, static_run, static_folder, late
     return model.Parameters(pump, sense, rail), extras
 
 
-def main():
-    header = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
-    folder = environment("SIGNOFF_DIR")
-    vlogic = float(environment("SIGNOFF_VLOGIC"))
-    root = os.getcwd()
+# Block runs and the fit
+
+def block_job(name, vin, header, netlist, root, folder, body, values=None):
+    values = dict(values or {}, vdd=vin)
+    deck = compose(f"Kahlift model: {name} at {vin} V", header, netlist, root, values, body)
+    return Job(f"{name} {vin} V", os.path.join(folder, f"{name}_{label(vin)}"), deck)
+
+
+def fit(supplies, header, netlist, folder, vlogic, root):
+    """Run the block benches at each supply, two at a time, and fit the model to them.
+
+    Returns {vin: (parameters, extras)} and the static runs, each read back from its file."""
+    static_body = read_body(root, "benches/model/sense_static.sp")
+    pump_body = read_body(root, "benches/model/pump_packets.sp")
+    idle_body = read_body(root, "benches/model/rail_idle.sp")
+
+    # Static sweeps first, because the latency deck steps about their trip
+    statics = {vin: block_job("static", vin, header, netlist, root, folder, static_body) for vin in supplies}
+    run_all(list(statics.values()), 2)
+
+    runs, latency_names = {}, {}
+    for vin in supplies:
+        figures = statics[vin].figures(STATIC_FIGURES)
+        source = forced_from_output(figures["trip_v"], figures["divider_ohm"])
+        text, latency_names[vin] = latency_deck(source, vlogic / 2)
+        runs["pump", vin] = block_job("pump", vin, header, netlist, root, folder, pump_body,
+                                      {"vout_low": FORCED[0], "vout_high": FORCED[1]})
+        runs["idle", vin] = block_job("idle", vin, header, netlist, root, folder, idle_body)
+        runs["latency", vin] = Job(f"latency {vin} V", os.path.join(folder, f"latency_{label(vin)}"),
+                                   compose(f"Kahlift model: latency at {vin} V", header, netlist, root,
+                                           {"vdd": vin}, text))
+    run_all(list(runs.values()), 2)
+
+    results, static_figures = {}, {}
+    for vin in supplies:
+        static_figures[vin] = statics[vin].figures(STATIC_FIGURES)
+        latency = runs["latency", vin].figures([name for name, _, _, _ in latency_names[vin]])
+        parameters, extras = build_parameters(
+            vlogic, runs["pump", vin].figures(PUMP_FIGURES), runs["idle", vin].figures(IDLE_FIGURES),
+            static_figures[vin], statics[vin].folder, latency, latency_names[vin])
+        path = os.path.join(folder, f"parameters_{label(vin)}.json")
+        model.save_parameters(parameters, path)
+        results[vin] = (model.load_parameters(path), extras)
+        pump, sense = results[vin][0].pump, results[vin][0].sense
+        print(f"fit at {vin} V: R_out {pump.resistance_ohm:.0f} Ohm, V_open {pump.open_v:.3f} V (schematic pump), "
+              f"C_out {results[vin][0].rail.output_capacitance_f * 1e9:.3f} nF (rail idle), "
+              f"trip {sense.trip_v:.4f} V (extracted core, DC sweep), "
+              f"latency at {1e3 * RESTS[-1]:.0f} mV depth and {1e3 * OVERDRIVES[2]:.0f} mV overdrive "
+              f"{sense.latency_rise_s[-1][2] * 1e9:.0f}/{sense.latency_fall_s[-1][2] * 1e9:.0f} ns "
+              f"(extracted core), noise {1e3 * sense.noise_v:.3f} mV (.noise estimate)", flush=True)
+    return results, statics, static_figures
+
+
+def model_loop(parameters):
+    """The model's loop at the fitted load, without comparator noise, as the transistors run."""
+    trace = model.simulate(parameters, parameters.rail.load_a, SETTLE_S + MEASURE_S, seed=SEED, noise=False)
+    return model.loop_figures(parameters, trace, SETTLE_S, parameters.rail.load_a)
+
+
+# Benches
+
+def mean_bench(header, netlist, folder, vlogic, root):
+    """The model's mean output at the corner's supply, 300 uA, from the block runs alone."""
+    vin = float(environment("SIGNOFF_VDD"))
+    results, _, _ = fit((vin,), header, netlist, folder, vlogic, root)
+    figures = model_loop(results[vin][0])
+    print(f"model at {vin} V, {LOAD}: cycle model on parameters from the block runs")
+    print(f"vout_mean_v = {figures['vout_mean_v']:.6g}")
+    print(f"ripple_mv = {figures['ripple_mv']:.6g}")
+    print(f"efficiency_pct = {figures['efficiency_pct']:.6g}")
+    return 0
+
+
+def ripple_bench(header, netlist, folder, vlogic, root):
+    """The model against the rail on transistors at three supplies."""
+    rail_body = read_body(root, RAIL_DECK)
+    (t_measure,) = need(deck_parameters(os.path.join(root, RAIL_DECK)), "t_measure")
 
     # Start the three rail transients
     rails = {}
     for vin in SUPPLIES:
         deck = compose(f"Kahlift model: rail at {vin} V", header, netlist, root, {"vdd": vin, "iload": LOAD},
-                       read_body(root, "benches/regulation.sp"))
+                       rail_body)
         rails[vin] = Job(f"rail {vin} V", os.path.join(folder, f"rail_{label(vin)}"), deck)
         rails[vin].start()
 
-    # Run the block benches beside them, two at a time
-    blocks = {}
-    for vin in SUPPLIES:
-        for name, body in (("static", "benches/model/sense_static.sp"), ("pump", "benches/model/pump_packets.sp"),
-                           ("idle", "benches/model/rail_idle.sp")):
-            values = {"vdd": vin}
-            if name == "pump":
-                values.update(vout_low=FORCED[0], vout_high=FORCED[1])
-            deck = compose(f"Kahlift model: {name} at {vin} V", header, netlist, root, values, read_body(root, body))
-            blocks[name, vin] = Job(f"{name} {vin} V", os.path.join(folder, f"{name}_{label(vin)}"), deck)
-    run_all([blocks["static", vin] for vin in SUPPLIES], 2)
-
-    statics, latency_names, trip_sources = {}, {}, {}
-    for vin in SUPPLIES:
-        statics[vin] = blocks["static", vin].figures(STATIC_FIGURES)
-        trip = statics[vin]["trip_v"]
-        trip_sources[vin] = trip + PAD_OHM * trip / statics[vin]["divider_ohm"]
-        text, latency_names[vin] = latency_deck(trip_sources[vin], vlogic / 2)
-        deck = compose(f"Kahlift model: latency at {vin} V", header, netlist, root, {"vdd": vin}, text)
-        blocks["latency", vin] = Job(f"latency {vin} V", os.path.join(folder, f"latency_{label(vin)}"), deck)
-    run_all([blocks[name, vin] for vin in SUPPLIES for name in ("pump", "idle", "latency")], 2)
-
-    # Fit the model at each supply and read it back from its file
-    results = {}
-    for vin in SUPPLIES:
-        parameters, extras = build_parameters(
-            vlogic, blocks["pump", vin].figures(PUMP_FIGURES), blocks["idle", vin].figures(IDLE_FIGURES),
-            statics[vin], blocks["static", vin].folder,
-            blocks["latency", vin].figures([name for name, _, _, _ in latency_names[vin]]), latency_names[vin],
-            trip_sources[vin])
-        path = os.path.join(folder, f"parameters_{label(vin)}.json")
-        model.save_parameters(parameters, path)
-        parameters = model.load_parameters(path)
-        trace = model.simulate(parameters, parameters.rail.load_a, SETTLE_S + MEASURE_S, seed=SEED)
-        figures = model.loop_figures(parameters, trace, SETTLE_S, parameters.rail.load_a)
-        results[vin] = (parameters, extras, figures)
-        pump, sense = parameters.pump, parameters.sense
-        print(f"model at {vin} V: R_out {pump.resistance_ohm:.0f} Ohm, V_open {pump.open_v:.3f} V, "
-              f"C_out {parameters.rail.output_capacitance_f * 1e9:.3f} nF, trip {sense.trip_v:.4f} V, "
-              f"latency at {1e3 * RESTS[-1]:.0f} mV depth and {1e3 * OVERDRIVES[2]:.0f} mV overdrive "
-              f"{sense.latency_rise_s[-1][2] * 1e9:.0f}/{sense.latency_fall_s[-1][2] * 1e9:.0f} ns, "
-              f"noise {1e3 * sense.noise_v:.3f} mV",
-              flush=True)
+    # Fit the model beside them
+    results, statics, static_figures = fit(SUPPLIES, header, netlist, folder, vlogic, root)
+    loops = {vin: model_loop(results[vin][0]) for vin in SUPPLIES}
 
     # Check that the divider makes noise in the .noise run
     nominal = SUPPLIES[1]
-    share, count = resistor_noise_share(blocks["static", nominal].folder, statics[nominal]["onoise_total_v"])
+    share, count = resistor_noise_share(statics[nominal].folder, static_figures[nominal]["onoise_total_v"])
     if share <= 0:
         raise JobError("the divider's resistors make no noise in the .noise run")
     print(f"noise: {count} resistor contributions, {share:.1f} % of the PRE noise", flush=True)
@@ -257,6 +310,8 @@ def main():
     # Compare with the rail on transistors
     wait(rails.values())
     errors = []
+    print(f"figures model_*: cycle model; rail_*: rail on transistors with the sense core extracted, "
+          f"whole skip cycles from {t_measure * 1e6:g} us (t_measure of {RAIL_DECK})")
     for vin in SUPPLIES:
         job = rails[vin]
         if job.process.returncode != 0:
@@ -265,8 +320,8 @@ def main():
         if not os.path.isfile(raw):
             raise JobError(f"{raw} was not written")
         waves = read_raw(raw)
-        rail = regulation_figures(waves, {"vdd": vin}, 25e-6, waves["time"][-1])
-        parameters, extras, figures = results[vin]
+        rail = regulation_figures(waves, {"vdd": vin}, t_measure, waves["time"][-1])
+        figures = loops[vin]
         error = 100 * abs(figures["ripple_mv"] - rail["ripple_mv"]) / rail["ripple_mv"]
         errors.append(error)
         tag = label(vin)
@@ -278,14 +333,27 @@ def main():
         print(f"rail_efficiency_{tag}_pct = {rail['efficiency_pct']:.6g}")
         print(f"ripple_error_{tag}_pct = {error:.6g}")
 
-    parameters, extras, _ = results[nominal]
-    sense = parameters.sense
+    sense = results[nominal][0].sense
+    print(f"figures trip_mv and trip_error_mv: extracted core, DC sweep at {nominal} V; "
+          f"comparator_noise_mv: .noise estimate referred to VOUT")
     print(f"trip_mv = {1e3 * sense.trip_v:.6g}")
     print(f"trip_error_mv = {1e3 * (sense.trip_v - VREF / sense.ratio):.6g}")
     print(f"comparator_noise_mv = {1e3 * sense.noise_v:.6g}")
     print(f"resistor_noise_pct = {share:.6g}")
     print(f"ripple_error_pct = {max(errors):.6g}")
     return 0
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Fit the loop model to block runs and compare it with the rail.")
+    parser.add_argument("--mean", action="store_true", help="only the model's mean output at the corner's supply")
+    options = parser.parse_args(arguments)
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    folder = environment("SIGNOFF_DIR")
+    vlogic = float(environment("SIGNOFF_VLOGIC"))
+    bench = mean_bench if options.mean else ripple_bench
+    return bench(header, netlist, folder, vlogic, os.getcwd())
 
 
 if __name__ == "__main__":
