@@ -237,6 +237,70 @@ def trip_yield(trips, centre, window):
     return 100.0 * float(np.count_nonzero(np.abs(trips - centre) <= window)) / len(trips)
 
 
+def normal_yield(sigma, window, offset=0.0):
+    """Share of a Gaussian with this sigma, centred offset from the window's centre, inside +- window, in percent.
+
+    With no offset this is 2 Phi(window / sigma) - 1."""
+    if not sigma > 0:
+        raise ValueError("sigma must be positive")
+    def phi(x):
+        return 0.5 * (1 + math.erf(x / math.sqrt(2)))
+    return 100.0 * (phi((window - offset) / sigma) - phi((-window - offset) / sigma))
+
+
+def _lower_gamma_share(a, x):
+    """Regularised lower incomplete gamma function P(a, x), by its series or its continued fraction."""
+    if x <= 0:
+        return 0.0
+    scale = math.exp(-x + a * math.log(x) - math.lgamma(a))
+    if x < a + 1:
+        term = total = 1.0 / a
+        for count in range(1, 1000):
+            term *= x / (a + count)
+            total += term
+            if abs(term) < abs(total) * 1e-15:
+                break
+        return total * scale
+    # Lentz's continued fraction for Q(a, x)
+    b = x + 1 - a
+    c = 1 / 1e-300
+    d = 1 / b
+    h = d
+    for count in range(1, 1000):
+        an = -count * (count - a)
+        b += 2
+        d = an * d + b
+        d = 1e-300 if abs(d) < 1e-300 else d
+        c = b + an / c
+        c = 1e-300 if abs(c) < 1e-300 else c
+        d = 1 / d
+        h *= d * c
+        if abs(d * c - 1) < 1e-15:
+            break
+    return 1 - scale * h
+
+
+def chi_square_quantile(share, freedom):
+    """The value below which a chi-square variable of this many degrees of freedom falls with this share."""
+    if not 0 < share < 1 or freedom < 1:
+        raise ValueError("share must lie between 0 and 1 and freedom be at least 1")
+    low, high = 0.0, freedom + 20 * math.sqrt(2 * freedom) + 20
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if _lower_gamma_share(freedom / 2, middle / 2) < share:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def sigma_upper_bound(sigma, samples, confidence=0.95):
+    """One-sided upper confidence bound of a Gaussian's sigma estimated from samples values."""
+    if samples < 2:
+        raise ValueError("a sigma needs two samples or more")
+    return sigma * math.sqrt((samples - 1) / chi_square_quantile(1 - confidence, samples - 1))
+
+
 # Parameter files
 
 def save_parameters(parameters, path):
