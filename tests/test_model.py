@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from kahlift import model
-from kahlift.yield_bench import mismatch_header, process_header
+from kahlift.yield_bench import mismatch_header, process_header, process_mc_header, process_sigmas
 from kahlift.spicejobs import JobError
 
 C_OUT = 2e-9
@@ -156,6 +156,7 @@ def test_missing_parameter_fails(tmp_path):
 
 HEADER = """* tt
 .param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
 .include /kit/continuous/parameters_fet_tt.spice
 .include /kit/corners/tt.spice
 .include /kit/corners/tt/specialized_cells.spice
@@ -179,3 +180,37 @@ def test_headers_without_their_lines_fail():
         process_header(HEADER.replace("parameters_fet_tt", "parameters_fet_nokit"), "ss")
     with pytest.raises(JobError):
         mismatch_header(HEADER.replace(".option seed=1\n", ""), 3)
+
+
+def test_process_mc_header_switches_process_and_seed():
+    text = process_mc_header(HEADER, 9)
+    assert ".param MC_PR_SWITCH=1" in text and ".param MC_MM_SWITCH=0" in text and ".option seed=9" in text
+
+
+STATISTICS = """*    statistics{
+*       process{
+*          vary sw_polycd                dist=gauss   std=1.5e-9*process_mc_factor
+*          vary sw_activecd              dist=gauss   std=5.0e-9*process_mc_factor
+*          vary sw_vth0_sky130_fd_pr__nfet_01v8_mc          dist=gauss   std=0.006*process_mc_factor
+*          vary sw_vth0_sky130_fd_pr__nfet_g5v0d10v5_mc       dist=gauss   std=0.010*process_mc_factor
+*          vary sw_vth0_sky130_fd_pr__pfet_g5v0d10v5_mc       dist=gauss   std=0.02*process_mc_factor
+"""
+
+
+def test_process_sigmas_come_from_the_kit_statistics(tmp_path):
+    (tmp_path / "models_global.spice").write_text(STATISTICS)
+    header = HEADER + f".include {tmp_path / 'models_global.spice'}\n"
+    sigmas = process_sigmas(header)
+    print(f"process sigmas {sigmas}")
+    assert sigmas == {"sw_vth0_sky130_fd_pr__nfet_g5v0d10v5_mc": 0.010,
+                      "sw_vth0_sky130_fd_pr__pfet_g5v0d10v5_mc": 0.02}
+
+
+def test_process_sigmas_missing_fail(tmp_path):
+    (tmp_path / "models_global.spice").write_text(STATISTICS.replace("pfet_g5v0d10v5", "pfet_nokit"))
+    with pytest.raises(JobError):
+        process_sigmas(HEADER + f".include {tmp_path / 'models_global.spice'}\n")
+    with pytest.raises(JobError):
+        process_sigmas(HEADER)
+    with pytest.raises(JobError):
+        process_sigmas(HEADER + f".include {tmp_path / 'absent' / 'models_global.spice'}\n")
