@@ -45,11 +45,11 @@ module ctrl (
     );
 
     // Drive the CMP pin from its own buffer
-    // The pin's 10 pF stays off the sample net that feeds the gate's latch.
-    // Use buf_16, the strongest hd buffer, because buf_4 is characterised up to
-    // 0.26 pF only. Even buf_16 stops at 5 pF, half the pin's load.
+    // The pin's 1 pF (route and output-cell input) stays off the sample net
+    // that feeds the gate's latch. Use buf_8, the smallest hd buffer that is
+    // characterised to 1 pF at the slow corner (buf_6 stops at 0.36 pF).
     (* keep *)
-    sky130_fd_sc_hd__buf_16 cmp_driver (
+    sky130_fd_sc_hd__buf_8 cmp_driver (
         .A (sample),
         .X (cmp)
     );

@@ -13,6 +13,8 @@ ROUTE_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.\s*
 DRC_ENTRY = re.compile(r"^violation type:")
 PATH_TYPE = re.compile(r"^Path Type: (max|min)\s*$")
 SLACK = re.compile(r"^\s*(-?\d+\.\d+)\s+slack \((MET|VIOLATED)\)\s*$")
+CHECK_ROW = re.compile(r"^(\S+)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+) \((MET|VIOLATED)\)\s*$")
+CHECK_KINDS = ("max slew", "max capacitance", "max fanout")
 
 
 class FlowError(Exception):
@@ -76,8 +78,37 @@ def worst_slacks(report, corner):
     return worst["max"], worst["min"]
 
 
-def figures(work):
-    """Read every figure of a finished flow under its WORK_HOME."""
+def design_rule_violations(report, corner):
+    """Return the slew, capacitance and fanout violators of one corner's report, checking each row."""
+    lines = report.splitlines()
+    if "design rule checks" not in lines or "end of design rule checks" not in lines:
+        raise FlowError(f"the {corner} report has no complete design rule checks")
+    start = lines.index("design rule checks")
+    end = lines.index("end of design rule checks")
+    violators = []
+    rows = 0
+    kind = None
+    for number, line in enumerate(lines[start + 1:end], start + 2):
+        stripped = line.strip()
+        if stripped in CHECK_KINDS:
+            kind = stripped
+        elif "(MET)" in line or "(VIOLATED)" in line:
+            match = CHECK_ROW.match(line)
+            if not match or kind is None:
+                raise FlowError(f"{corner} report line {number}: cannot read '{stripped}'")
+            pin, limit, value, slack, verdict = match.groups()
+            if (float(slack) < 0) != (verdict == "VIOLATED"):
+                raise FlowError(f"{corner} report line {number}: slack {slack} marked {verdict}")
+            rows += 1
+            if verdict == "VIOLATED":
+                violators.append(f"{kind} on {pin}: {value} against {limit}")
+    if rows == 0:
+        raise FlowError(f"the {corner} report's design rule checks have no row")
+    return violators
+
+
+def figures(work, netlists=()):
+    """Read every figure of a finished flow under its WORK_HOME, checking that each netlist copy is its own."""
     logs = Path(work) / "logs" / RUN
     reports = Path(work) / "reports" / RUN
     results = Path(work) / "results" / RUN
@@ -85,10 +116,20 @@ def figures(work):
         if not (results / name).is_file():
             raise FlowError(f"the flow did not finish: no {results / name}")
 
+    # Check that the simulated netlist came from this run
+    for copy in netlists:
+        source = results / Path(copy).name.replace("ctrl_routed", "6_final")
+        if read_text(copy) != read_text(source):
+            raise FlowError(f"{copy} differs from {source}, so it was not netlisted from this run")
+
     values = [("route_violations", str(route_violations(
         read_text(logs / "5_2_route.log"), read_text(reports / "5_route_drc.rpt"))))]
     for corner in CORNERS:
-        setup, hold = worst_slacks(read_text(reports / f"corner_{corner}.rpt"), corner)
+        report = read_text(reports / f"corner_{corner}.rpt")
+        setup, hold = worst_slacks(report, corner)
+        violators = design_rule_violations(report, corner)
+        if violators:
+            raise FlowError(f"the {corner} corner breaks the Liberty limits: {'; '.join(violators)}")
         values.append((f"setup_slack_{corner}_ns", setup))
         values.append((f"hold_slack_{corner}_ns", hold))
     return values
@@ -97,11 +138,14 @@ def figures(work):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("work", help="the flow's WORK_HOME, for example build/flow")
+    parser.add_argument("--netlist", action="append", default=[],
+                        help="a copy of 6_final.v or 6_final_pg.v (named ctrl_routed.v, ctrl_routed_pg.v) "
+                             "that must equal this run's")
     args = parser.parse_args()
 
     # Read everything before printing anything
     try:
-        values = figures(args.work)
+        values = figures(args.work, args.netlist)
     except FlowError as error:
         print(f"flow_report: {error}", file=sys.stderr)
         return 1

@@ -127,3 +127,77 @@ def test_unfinished_flow_fails(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "did not finish" in result.stderr
+
+
+def test_design_rule_checks_within_limits():
+    print("reading the design rule checks of both corners")
+    assert flow_report.design_rule_violations(case("flow_corner_slow.rpt"), "slow") == []
+    assert flow_report.design_rule_violations(case("flow_corner_fast.rpt"), "fast") == []
+
+
+@pytest.mark.parametrize("row", ["first", "last"])
+def test_design_rule_violator_is_named(row):
+    report = case("flow_corner_slow.rpt")
+    if row == "first":
+        old = "clkbuf_0_clk/A                          1.50    1.00    0.50 (MET)"
+        new = "clkbuf_0_clk/A                          1.50    2.00   -0.50 (VIOLATED)"
+        expected = "max slew on clkbuf_0_clk/A: 2.00 against 1.50"
+    else:
+        old = "cmp_driver/X                            5.00    1.00    4.00 (MET)"
+        new = "cmp_driver/X                            5.00   10.00   -5.00 (VIOLATED)"
+        expected = "max capacitance on cmp_driver/X: 10.00 against 5.00"
+    assert report.count(old) == 1
+    print(f"marking the {row} design rule row violated")
+    assert flow_report.design_rule_violations(report.replace(old, new), "slow") == [expected]
+
+
+def test_design_rule_violation_prints_nothing(tmp_path):
+    work = finished_flow(tmp_path)
+    path = work / "reports" / flow_report.RUN / "corner_fast.rpt"
+    path.write_text(path.read_text().replace(
+        "cmp_driver/X                            5.86    1.19    4.68 (MET)",
+        "cmp_driver/X                            5.86   19.88  -14.02 (VIOLATED)"))
+    result = run_report(work)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "max slew on cmp_driver/X: 19.88 against 5.86" in result.stderr
+
+
+def test_design_rule_checks_missing_or_garbled_fail():
+    report = case("flow_corner_slow.rpt")
+    with pytest.raises(flow_report.FlowError, match="no complete design rule checks"):
+        flow_report.design_rule_violations(report.replace("end of design rule checks\n", ""), "slow")
+    garbled = report.replace("12.90 (MET)", "12.9O (MET)")
+    with pytest.raises(flow_report.FlowError, match="cannot read 'cmp_driver/X"):
+        flow_report.design_rule_violations(garbled, "slow")
+    flipped = report.replace("4.00 (MET)", "4.00 (VIOLATED)")
+    with pytest.raises(flow_report.FlowError, match="marked VIOLATED"):
+        flow_report.design_rule_violations(flipped, "slow")
+    head = report[:report.index("design rule checks\n")]
+    with pytest.raises(flow_report.FlowError, match="have no row"):
+        flow_report.design_rule_violations(head + "design rule checks\nend of design rule checks\n", "slow")
+
+
+def test_netlist_copy_must_come_from_this_run(tmp_path):
+    work = finished_flow(tmp_path / "flow")
+    routed = "module ctrl (clk);\n input clk;\nendmodule\n"
+    (work / "results" / flow_report.RUN / "6_final.v").write_text(routed)
+    copy = tmp_path / "ctrl_routed.v"
+    copy.write_text(routed)
+    print("reading the flow with a copy of its own netlist")
+    assert run_report(work).returncode == 0
+    subprocess.run([sys.executable, str(SCRIPT), str(work), "--netlist", str(copy)], check=True)
+
+    print("reading the flow with a netlist from another run")
+    copy.write_text(routed.replace("clk", "clock"))
+    result = subprocess.run([sys.executable, str(SCRIPT), str(work), "--netlist", str(copy)],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "not netlisted from this run" in result.stderr
+
+    copy.unlink()
+    result = subprocess.run([sys.executable, str(SCRIPT), str(work), "--netlist", str(copy)],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "cannot read" in result.stderr

@@ -46,7 +46,7 @@ XDOWN vdd vin 0 cmp_in above level_down
 
 * Device under test
 XCTRL vdd 0 clk reset_n above test1 test0 gclk en_a en_b mux_en cmp ctrl
-CCMP cmp 0 10p
+CCMP cmp 0 1p
 
 * Level shifters and their next stages
 XUPG vdd vin 0 gclk ckh ckh_b level_up
@@ -166,6 +166,7 @@ end
 meas tran gclk_delay trig v(clk) val=half td=1.9u rise=1 targ v(gclk) val=half td=1.9u rise=1
 meas tran ckh_delay trig v(clk) val=half td=1.9u rise=1 targ v(ckh) val=vin_v/2 td=1.9u rise=1
 meas tran cmp_delay trig v(clk) val=half td=2.05u fall=1 targ v(cmp) val=half td=2.05u rise=1
+meas tran sample_delay trig v(clk) val=half td=2.05u fall=1 targ v(xctrl.sample) val=half td=2.05u rise=1
 meas tran sample_rise trig v(xctrl.sample) val=0.1*vdd_v td=2.05u rise=1 targ v(xctrl.sample) val=0.9*vdd_v td=2.05u rise=1
 meas tran enable_fall trig v(xctrl.enable) val=0.9*vdd_v td=2.05u fall=1 targ v(xctrl.enable) val=0.1*vdd_v td=2.05u fall=1
 meas tran cut_width trig v(gclk) val=half td=6.5u rise=1 targ v(gclk) val=half td=6.5u fall=1
@@ -178,6 +179,7 @@ let gclk_delay_ns = gclk_delay*1e9
 let ckh_delay_ns = ckh_delay*1e9
 let cmp_delay_ns = cmp_delay*1e9
 let cut_width_ns = cut_width*1e9
+let sample_delay_ns = sample_delay*1e9
 let sample_rise_ns = sample_rise*1e9
 let enable_fall_ns = enable_fall*1e9
 let vdd_current_ua = -iavg_vdd*1e6
@@ -198,6 +200,7 @@ echo "mode_errors = $&mode_errors"
 echo "gclk_delay_ns = $&gclk_delay_ns"
 echo "ckh_delay_ns = $&ckh_delay_ns"
 echo "cmp_delay_ns = $&cmp_delay_ns"
+echo "sample_delay_ns = $&sample_delay_ns"
 echo "sample_rise_ns = $&sample_rise_ns"
 echo "enable_fall_ns = $&enable_fall_ns"
 echo "gclk_width_reset_cut_ns = $&cut_width_ns"

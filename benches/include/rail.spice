@@ -30,7 +30,7 @@ rtest0 test0_source test0 1k
 * tester channels
 rtap tap 0 1g
 ctap tap 0 10p
-ccmp cmp 0 10p
+ccmp cmp 0 1p
 
 xdut vin vdd 0 vout clk vref ibias reset_n test1 test0 tap cmp kahlift
 

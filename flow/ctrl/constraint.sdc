@@ -22,10 +22,12 @@ set_input_delay -clock clk -min 0.0 [get_ports {reset_n test[*]}]
 set_output_delay -clock clk -max 5.0 [get_ports {gclk en_a en_b mux_en}]
 set_output_delay -clock clk -min 0.0 [get_ports {gclk en_a en_b mux_en}]
 
-# Tester channel on CMP
-# The tester reads CMP as a settled level, so it is only held to settle
-# before the next sample, one period after it leaves the flip-flop.
-set_load 10.0 [get_ports cmp]
+# CMP into the chip's output cell
+# The pin carries the route to the output cell and that cell's input, and the
+# tester's load sits behind the output cell. The tester reads CMP as a settled
+# level, so it is only held to settle before the next sample, one period after
+# it leaves the flip-flop.
+set_load 1.0 [get_ports cmp]
 set_output_delay -clock clk -clock_fall -max 0.0 [get_ports cmp]
 set_output_delay -clock clk -clock_fall -min 0.0 [get_ports cmp]
 

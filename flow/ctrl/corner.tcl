@@ -48,5 +48,10 @@ foreach {edge factor} {early 0.9500 late 1.0500} {
 # Report the worst path of each group
 puts "corner $corner"
 report_checks -path_delay min_max -format full_clock_expanded -fields {slew cap} -digits 3
-report_check_types -max_slew -max_capacitance -max_fanout -violators
+
+# Report the worst slew and load, then the CMP pin's own
+puts "design rule checks"
+report_check_types -max_slew -max_capacitance -max_fanout
+report_check_types -max_slew -max_capacitance -net cmp
+puts "end of design rule checks"
 puts "end of corner $corner"

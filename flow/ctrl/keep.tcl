@@ -9,7 +9,7 @@ global_connect
 
 # Carry the RTL's keep on cmp_driver into the database
 # Without it the placer's remove_buffers takes out cmp_driver and puts the
-# 10 pF of the CMP pin back on the sample net. The clock gate is left free,
+# CMP pin's load back on the sample net. The clock gate is left free,
 # because the tree builder must reconnect its clock pin.
 set_dont_touch [get_cells cmp_driver]
 set_dont_touch [get_nets cmp]
