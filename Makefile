@@ -24,7 +24,7 @@ IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1 $(CELL_MODELS)/primiti
 
 .PHONY: all setup ctrl bench layout picture plots crossings check test signoff main logic logic_gates flow flow_report level_shift precharge_pnp ctrl_tran clean
 
-all: setup ctrl layout bench
+all: setup flow ctrl layout bench
 
 # Install the Python packages that the scripts and tests import
 setup: $(BUILD)/setup.stamp
@@ -56,14 +56,19 @@ $(BUILD)/bench/stress_save.spice: benches/include/rail.spice $(RAIL_NETLISTS) ka
 	@mkdir -p $(BUILD)/bench
 	$(PYTHON) -m kahlift.savelist $@ benches/include/rail.spice $(RAIL_NETLISTS)
 
-# Synthesise and netlist the control logic
+# Netlist the control logic from the flow's routed block
+# The rail benches, the gate-level logic benches and the layout all use this one
+# netlist, so ctrl is never synthesised apart from the flow.
 ctrl: $(BUILD)/ctrl/ctrl.spice
 
-$(BUILD)/ctrl/ctrl.json: rtl/ctrl.sv scripts/synth_ctrl.tcl
+$(BUILD)/ctrl/ctrl.json: $(BUILD)/flow/flow.stamp scripts/synth_ctrl.tcl
 	@mkdir -p $(BUILD)/ctrl
-	@echo "synthesising ctrl with yosys"
-	TMPDIR=/tmp $(YOSYS) -q -l $(BUILD)/ctrl/yosys.log -c scripts/synth_ctrl.tcl
-	@echo "synthesis log in $(BUILD)/ctrl/yosys.log"
+	cp $(BUILD)/flow/results/sky130hd/ctrl/base/6_final.v $(BUILD)/ctrl/ctrl_routed.v
+	cp $(BUILD)/flow/results/sky130hd/ctrl/base/6_final_pg.v $(BUILD)/ctrl/ctrl_routed_pg.v
+	@echo "reading the routed netlist with yosys"
+	CTRL_VERILOG=$(BUILD)/ctrl/ctrl_routed_pg.v CTRL_JSON=$@ TMPDIR=/tmp \
+		$(YOSYS) -q -l $(BUILD)/ctrl/yosys.log -c scripts/synth_ctrl.tcl
+	@echo "yosys log in $(BUILD)/ctrl/yosys.log"
 
 $(BUILD)/ctrl/ctrl.spice: $(BUILD)/ctrl/ctrl.json scripts/netlist_ctrl.py
 	$(PYTHON) scripts/netlist_ctrl.py $< $@ --cells $(BUILD)/ctrl/ctrl_cells.spice
@@ -90,30 +95,31 @@ plots: all picture
 crossings: ctrl
 	$(PYTHON) scripts/crossings.py doc/crossings.md
 
-# Run the testbench in Icarus on the RTL and on the synthesised gates
+# Run the testbench in Icarus on the RTL and on the routed gates
 logic: ctrl
 	@mkdir -p $(BUILD)/logic
 	$(IVERILOG) -o $(BUILD)/logic/loop_rtl.vvp tests/logic/ctrl_tb.sv tests/logic/rail_model.sv rtl/ctrl.sv
-	$(IVERILOG) -o $(BUILD)/logic/loop_gates.vvp tests/logic/ctrl_tb.sv tests/logic/rail_model.sv $(BUILD)/ctrl/ctrl_syn.v
-	$(IVERILOG) -o $(BUILD)/logic/reset_gates.vvp tests/logic/ctrl_reset_tb.sv $(BUILD)/ctrl/ctrl_syn.v
+	$(IVERILOG) -o $(BUILD)/logic/loop_gates.vvp tests/logic/ctrl_tb.sv tests/logic/rail_model.sv $(BUILD)/ctrl/ctrl_routed.v
+	$(IVERILOG) -o $(BUILD)/logic/reset_gates.vvp tests/logic/ctrl_reset_tb.sv $(BUILD)/ctrl/ctrl_routed.v
 	$(IVERILOG) -o $(BUILD)/logic/reset_rtl.vvp tests/logic/ctrl_reset_tb.sv rtl/ctrl.sv
 	tests/logic/run.sh $(BUILD)/logic loop_rtl loop_gates reset_gates reset_rtl
 
 logic_gates: ctrl
 	@mkdir -p $(BUILD)/logic
-	$(IVERILOG) -o $(BUILD)/logic/loop_gates.vvp tests/logic/ctrl_tb.sv tests/logic/rail_model.sv $(BUILD)/ctrl/ctrl_syn.v
+	$(IVERILOG) -o $(BUILD)/logic/loop_gates.vvp tests/logic/ctrl_tb.sv tests/logic/rail_model.sv $(BUILD)/ctrl/ctrl_routed.v
 	tests/logic/run.sh $(BUILD)/logic loop_gates
 
 # Run the control logic through the stock OpenROAD flow
 flow: $(BUILD)/flow/flow.stamp
 
 $(BUILD)/flow/flow.stamp: rtl/ctrl.sv flow/ctrl/config.mk flow/ctrl/constraint.sdc flow/ctrl/keep.tcl \
-		flow/ctrl/corner.tcl scripts/flow.sh
+		flow/ctrl/corner.tcl flow/ctrl/netlist.tcl scripts/flow.sh
 	scripts/flow.sh $(BUILD)/flow
 
-# Print the route violations and the slack at each corner
-flow_report: flow
-	$(PYTHON) scripts/flow_report.py $(BUILD)/flow
+# Print the route violations and the slack at each corner of the netlisted run
+flow_report: ctrl
+	$(PYTHON) scripts/flow_report.py $(BUILD)/flow --netlist $(BUILD)/ctrl/ctrl_routed.v \
+		--netlist $(BUILD)/ctrl/ctrl_routed_pg.v
 
 # Run a block bench at every corner
 # Each corner gets its own copy of the deck under build/benches, two folders

@@ -60,5 +60,15 @@ for corner in slow fast; do
     mv "$reports/corner_$corner.log" "$reports/corner_$corner.rpt"
 done
 
+# Write the routed netlist with supply pins, fill and tap cells
+# 6_final.v leaves out the supplies and every cell without a signal pin, but
+# the transistor netlist must hold each cell that the layout holds.
+echo "flow: writing the routed netlist with supplies" >&2
+if ! CTRL_RESULTS=$results "$openroad" -no_init -no_splash -exit -threads 1 "$root/flow/ctrl/netlist.tcl" \
+    > "$work/logs/sky130hd/ctrl/base/6_netlist.log" 2>&1; then
+    tail -n 20 "$work/logs/sky130hd/ctrl/base/6_netlist.log" >&2
+    fail "writing the netlist with supplies failed"
+fi
+
 touch "$work/flow.stamp"
 echo "flow: done in $((SECONDS - start)) s" >&2

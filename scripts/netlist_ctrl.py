@@ -12,6 +12,7 @@ CELL_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SUBCKT_PORTS = ["VDD", "VSS", "CLK", "RESET_N", "ABOVE", "TEST1", "TEST0",
                 "GCLK", "EN_A", "EN_B", "MUX_EN", "CMP"]
 SUPPLY_PINS = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
+DEVICE_LINE = re.compile(r"^\s*[A-Za-z]")
 
 
 def log(message):
@@ -58,6 +59,12 @@ def read_kit_cells(path):
     return cells
 
 
+def has_devices(text):
+    """Whether a kit subcircuit holds any device line between its header and .ends."""
+    body = text.splitlines()[1:-1]
+    return any(DEVICE_LINE.match(line) for line in body)
+
+
 def net_names(module):
     """Map every bit number to a SPICE net name, ports first."""
     names = {}
@@ -93,48 +100,67 @@ def main():
                         help="also write the used cell subcircuits alone to this file")
     args = parser.parse_args()
 
-    # Load the synthesised design
-    log(f"reading {args.json_file}")
-    design = json.loads(args.json_file.read_text())
-    module = design["modules"][args.top]
-    names = net_names(module)
-
-    # Check the port set against the subcircuit header
-    rtl_pins = sorted(names[bit] for info in module["ports"].values() for bit in info["bits"])
-    expected = sorted(SUBCKT_PORTS[2:])
-    if rtl_pins != expected:
-        sys.exit(f"netlist_ctrl: ports {rtl_pins} do not match {expected}")
-
     # Load the kit's cell subcircuits
     path = kit_spice()
     log(f"reading {path}")
     kit = read_kit_cells(path)
 
+    # Load the routed design
+    log(f"reading {args.json_file}")
+    try:
+        design = json.loads(args.json_file.read_text())
+        module = design["modules"][args.top]
+    except (OSError, ValueError, KeyError) as error:
+        sys.exit(f"netlist_ctrl: cannot read module {args.top} from {args.json_file}: {error}")
+    names = net_names(module)
+
+    # Check the port set, supplies included, against the subcircuit header
+    ports = sorted(names[bit] for info in module["ports"].values() for bit in info["bits"])
+    if ports != sorted(SUBCKT_PORTS):
+        sys.exit(f"netlist_ctrl: ports {ports} do not match {sorted(SUBCKT_PORTS)}")
+
     # Write one instance line per cell
+    # Cells with no device (fill and tap) are counted and left out, because
+    # they hold nothing to simulate and LVS flattens them away.
     instances = []
+    labels = set()
     used = []
+    empty = {}
     for name, cell in sorted(module["cells"].items()):
         kind = cell["type"]
         if kind not in kit:
             sys.exit(f"netlist_ctrl: cell {name} of type {kind} is not in the kit's SPICE")
-        if kind not in used:
-            used.append(kind)
-        pins, _ = kit[kind]
+        pins, text = kit[kind]
+        connections = cell["connections"]
+        extra = sorted(set(connections) - set(pins))
+        if extra:
+            sys.exit(f"netlist_ctrl: pins {extra} of {name} ({kind}) are not in the kit's subcircuit")
         nets = []
         for pin in pins:
-            if pin in SUPPLY_PINS:
-                nets.append(SUPPLY_PINS[pin])
-            elif pin in cell["connections"]:
-                bits = cell["connections"][pin]
-                nets.append(bit_net(bits[0], names))
-            else:
+            if pin not in connections or len(connections[pin]) != 1:
                 sys.exit(f"netlist_ctrl: pin {pin} of {name} ({kind}) is unconnected")
+            net = bit_net(connections[pin][0], names)
+            if pin in SUPPLY_PINS and net != SUPPLY_PINS[pin]:
+                sys.exit(f"netlist_ctrl: supply pin {pin} of {name} ({kind}) is on {net}, not {SUPPLY_PINS[pin]}")
+            nets.append(net)
+        if not has_devices(text):
+            empty[kind] = empty.get(kind, 0) + 1
+            continue
+        if kind not in used:
+            used.append(kind)
         if name.startswith("$"):
             label = f"u{len(instances)}"
         else:
             label = re.sub(r"[^A-Za-z0-9_]", "_", name)
+        if label.lower() in labels:
+            sys.exit(f"netlist_ctrl: two instances are both named X{label}")
+        labels.add(label.lower())
         instances.append(f"X{label} {' '.join(nets)} {kind}")
+    if not instances:
+        sys.exit(f"netlist_ctrl: {args.top} holds no cell with devices")
     log(f"{len(instances)} instances of {len(used)} cell types")
+    for kind, count in sorted(empty.items()):
+        log(f"left out {count} {kind} (no devices)")
 
     # Assemble the netlist
     output = [

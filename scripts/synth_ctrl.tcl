@@ -1,41 +1,41 @@
-# Kahlift ctrl synthesis
+# Kahlift ctrl routed netlist import
 
-# Find the cell library under PDK_ROOT
+# Find the cell views under PDK_ROOT
 if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
     puts stderr "synth_ctrl: PDK_ROOT is not set"
     exit 1
 }
-set liberty "$::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
-if {![file isfile $liberty]} {
-    puts stderr "synth_ctrl: no sky130_fd_sc_hd library under PDK_ROOT=$::env(PDK_ROOT) (looked for $liberty)"
+set views "$::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd__blackbox_pp.v"
+if {![file isfile $views]} {
+    puts stderr "synth_ctrl: no sky130_fd_sc_hd cell views under PDK_ROOT=$::env(PDK_ROOT) (looked for $views)"
     exit 1
 }
 
-# Read the cell library as black boxes
-yosys read_liberty -lib $liberty
+# Check the input and output paths
+foreach name {CTRL_VERILOG CTRL_JSON} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        puts stderr "synth_ctrl: $name is not set"
+        exit 1
+    }
+}
+if {![file isfile $::env(CTRL_VERILOG)]} {
+    puts stderr "synth_ctrl: no routed netlist at $::env(CTRL_VERILOG)"
+    exit 1
+}
 
-# Read and elaborate the logic
-yosys read_slang rtl/ctrl.sv --top ctrl
+# Read the cells with their supply pins as black boxes
+yosys read_verilog -lib $views
+
+# Read the flow's routed netlist as it stands
+# Nothing is synthesised or optimised, so every instance and net name of the
+# routed block reaches the transistor netlist unchanged.
+yosys read_verilog $::env(CTRL_VERILOG)
 yosys hierarchy -check -top ctrl
 
-# Map generic logic
-yosys synth -top ctrl -flatten
-
-# Map onto the hd cells
-# Keep the lpflow, probe and clock-tree cells out of the logic, as a stock flow does.
-yosys dfflibmap -dont_use *lpflow* -dont_use *probe* -liberty $liberty
-yosys abc -dont_use *lpflow* -dont_use *probe* -dont_use *clkbuf* -dont_use *clkinv* -liberty $liberty
-yosys hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
-yosys opt_clean -purge
-
-# Check and report
+# Check for undriven, multiply driven and unknown nets
 yosys check -assert
-yosys stat -liberty $liberty
-
-# Write the gate-level Verilog with the RTL's bus ports
-yosys write_verilog -noattr build/ctrl/ctrl_syn.v
+yosys stat
 
 # Split buses into single-bit ports for the netlister
 yosys splitnets -ports
-yosys opt_clean -purge
-yosys write_json build/ctrl/ctrl.json
+yosys write_json $::env(CTRL_JSON)
