@@ -15,7 +15,7 @@ vtest0 test0_source 0 0
 * row load current into the sink mirror
 iref 0 load_ref {iload}
 
-.save v(vout) v(vin) v(vdd) i(vvin) i(vvdd) i(vload) v(xdut.bota) v(xdut.botb)
+.save v(vout) v(vin) v(vdd) i(vvin) i(vvdd) i(vload) i(vreset) v(reset_source) v(xdut.bota) v(xdut.botb)
 .tran 10n {t_stop} 0 10n
 
 .control

@@ -84,8 +84,10 @@ def regulation_figures(waves, parameters, begin, end):
     botb_rise, botb_fall = edges(waves, "xdut.botb", vdd / 2)
     first, last = cycle_window(bota_rise, begin, end)
 
-    supply_in = -waves["i(vvin)"] * waves["v(vin)"] - waves["i(vvdd)"] * waves["v(vdd)"]
-    supply_current = -waves["i(vvin)"] - waves["i(vvdd)"]
+    # Count the reset driver too, because RESET_N held high feeds its pull-down
+    supply_in = (-waves["i(vvin)"] * waves["v(vin)"] - waves["i(vvdd)"] * waves["v(vdd)"]
+                 - waves["i(vreset)"] * waves["v(reset_source)"])
+    supply_current = -waves["i(vvin)"] - waves["i(vvdd)"] - waves["i(vreset)"]
     output = waves["i(vload)"] * vout
     power_in = waveform.interval_mean(time, supply_in, first, last)
     power_out = waveform.interval_mean(time, output, first, last)
@@ -210,12 +212,49 @@ def post_test_modes(folder, parameters):
     return walk_figures(waves, parameters), [waves]
 
 
+def logic_level(waves, node, vlogic, begin, end):
+    """Mean of a logic node over [begin, end] as a share of the logic supply."""
+    key = f"v({node})"
+    if key not in waves:
+        raise PostError(f"{node} was not saved")
+    return waveform.interval_mean(waves["time"], waves[key], begin, end) / vlogic
+
+
+def normal_mode_errors(waves, vlogic, begin, end):
+    """Decoder outputs away from normal operation: EN_A and EN_B high, MUX_EN low."""
+    wanted = {"xdut.en_a": 1.0, "xdut.en_b": 1.0, "xdut.mux_en": 0.0}
+    return sum(abs(logic_level(waves, node, vlogic, begin, end) - level) > 0.1 for node, level in wanted.items())
+
+
+def post_open_pins(folder, parameters):
+    tests_open = load(folder, "tests_open.raw")
+    all_open = load(folder, "all_open.raw")
+    vlogic, ramp, release, t_measure = need(parameters, "vlogic", "t_ramp", "t_release", "t_measure")
+    stop = tests_open["time"][-1]
+    held_stop = all_open["time"][-1]
+
+    figures = regulation_figures(tests_open, parameters, t_measure, stop)
+    figures = {name: figures[name] for name in ("vout_mean_v", "ripple_mv")}
+    figures["normal_mode_errors"] = normal_mode_errors(tests_open, vlogic, t_measure, stop)
+    for pin in ("test1", "test0"):
+        figures[f"{pin}_open_v"] = float(np.max(tests_open[f"v({pin})"][tests_open["time"] >= release]))
+
+    # With RESET_N open too, the clock must stay masked
+    powered = all_open["time"] >= ramp
+    gclk = all_open["v(xdut.gclk)"][powered]
+    figures["reset_open_pulses"] = len(waveform.crossings(all_open["time"][powered], gclk, vlogic / 2, True))
+    figures["reset_n_open_v"] = float(np.max(all_open["v(reset_n)"][all_open["time"] >= release]))
+    figures["vout_held_v"] = waveform.interval_mean(all_open["time"], all_open["v(vout)"], held_stop - 1e-6, held_stop)
+    return figures, [tests_open, all_open]
+
+
 BENCHES = {
     "regulation": post_regulation,
     "load_step": post_load_step,
     "startup": post_startup,
     "startup_bias": post_startup_bias,
     "test_modes": post_test_modes,
+    "open_pins": post_open_pins,
 }
 
 

@@ -1,6 +1,13 @@
 * Kahlift regulated 5 V rail
 .subckt kahlift VIN VDD VSS VOUT CLK VREF IBIAS RESET_N TEST1 TEST0 TAP CMP
 
+* pin pull-downs
+* An open TEST pin reads as normal operation, and an open RESET_N holds the rail
+* in reset, so a missed bond or a floating probe leaves a defined mode.
+xpull_test1 TEST1 VDD VSS pulldown
+xpull_test0 TEST0 VDD VSS pulldown
+xpull_reset RESET_N VDD VSS pulldown
+
 * pulse-skip control on VDD
 xctrl VDD VSS CLK RESET_N ABOVE TEST1 TEST0 GCLK EN_A EN_B MUX_EN CMP ctrl
 

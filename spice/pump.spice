@@ -154,17 +154,36 @@ XCO_98 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 XCO_99 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 XCO_100 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
-* Precharge junction
-* n+ in an isolated p-well on VIN, so the parasitic NPN collects into the deep
-* n-well on VIN and no emitter current reaches the substrate. The p+ to n-well
-* junction used before was the emitter of the vertical PNP and sent over 90% of
-* its current into the substrate while reset held VOUT. Pass rs_int=0, because
-* the kit's series resistance scales to about 2e-13 ohm at this area and stalls
-* the transient whenever VIN comes through a source resistance.
-XDPRE VIN VOUT sky130_fd_pr__diode_pw2nd_11v0 area=4900 perim=280 rs_int=0 $ 70x70 um, 0.54 V at 300 uA (tt)
+* Precharge device
+* Gate, drain and body on VIN, source on VOUT, in an isolated p-well on VIN inside
+* the switches' deep n-well. Below VIN the channel and the source junction both
+* conduct, and the junction's NPN collects into the deep n-well on VIN. Above VIN
+* the gate sits at the source and the junction is reversed, so it is off. A kit
+* junction diode is not used here, because ngspice 45 steps the forward sidewall
+* charge of pw2nd_11v0 and stops the start-up transient.
+XMPRE_1 VIN VIN VOUT VIN sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20x20 um, 0.59 V at 300 uA (tt), 0.68 V at ss -40 C
+XMPRE_2 VIN VIN VOUT VIN sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPRE_3 VIN VIN VOUT VIN sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPRE_4 VIN VIN VOUT VIN sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPRE_5 VIN VIN VOUT VIN sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPRE_6 VIN VIN VOUT VIN sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPRE_7 VIN VIN VOUT VIN sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPRE_8 VIN VIN VOUT VIN sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPRE_9 VIN VIN VOUT VIN sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPRE_10 VIN VIN VOUT VIN sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPRE_11 VIN VIN VOUT VIN sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPRE_12 VIN VIN VOUT VIN sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPRE_13 VIN VIN VOUT VIN sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPRE_14 VIN VIN VOUT VIN sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPRE_15 VIN VIN VOUT VIN sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPRE_16 VIN VIN VOUT VIN sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPRE_17 VIN VIN VOUT VIN sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPRE_18 VIN VIN VOUT VIN sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPRE_19 VIN VIN VOUT VIN sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPRE_20 VIN VIN VOUT VIN sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * Deep n-well junction
-* One deep n-well on VIN holds the p-wells of N1, N2 and the precharge junction,
+* One deep n-well on VIN holds the p-wells of N1, N2 and the precharge device,
 * all on VIN, so its p-well junctions sit at zero bias and are left out. The
 * kit's parasitic_diode_pw2dn has a fixed series resistance with no override,
 * about 1.6e-13 ohm at the precharge p-well, and stalls the transient wherever its

@@ -24,7 +24,7 @@ def test_deck_parameters(tmp_path):
         post.need(values, "t_release")
 
 
-def rail_waves(vin=3.3, iin=1e-3, idd=20e-6, iout=0.3e-3):
+def rail_waves(vin=3.3, iin=1e-3, idd=20e-6, iout=0.3e-3, ireset=0.0):
     # continuous pumping, so every clock period is a cycle
     time, bota, botb = plate_waves([k * PERIOD for k in range(60)], 6e-6, swing=vin)
     vout = 5.0 + 0.02 * np.sin(2 * np.pi * time / PERIOD)
@@ -32,6 +32,7 @@ def rail_waves(vin=3.3, iin=1e-3, idd=20e-6, iout=0.3e-3):
         "time": time, "v(vout)": vout, "v(vin)": np.full_like(time, vin), "v(vdd)": np.full_like(time, 1.8),
         "i(vvin)": np.full_like(time, -iin), "i(vvdd)": np.full_like(time, -idd),
         "i(vload)": np.full_like(time, iout), "v(xdut.bota)": bota, "v(xdut.botb)": botb,
+        "i(vreset)": np.full_like(time, -ireset), "v(reset_source)": np.full_like(time, 1.8),
     }
 
 
@@ -51,6 +52,32 @@ def test_efficiency_counts_the_logic_supply():
     low = post.regulation_figures(rail_waves(idd=0.0), {"vdd": 3.3}, 1e-6, 5e-6)["efficiency_pct"]
     high = post.regulation_figures(rail_waves(idd=200e-6), {"vdd": 3.3}, 1e-6, 5e-6)["efficiency_pct"]
     assert low > high
+
+
+def test_supply_current_counts_the_reset_driver():
+    figures = post.regulation_figures(rail_waves(ireset=1e-6), {"vdd": 3.3}, 1e-6, 5e-6)
+    assert figures["iq_ua"] == pytest.approx(1021.0, rel=1e-6)
+    # 5 V x 0.3 mA over 3.3 V x 1 mA + 1.8 V x 21 uA
+    assert figures["efficiency_pct"] == pytest.approx(100 * 1.5e-3 / (3.3e-3 + 37.8e-6), rel=1e-3)
+
+
+def decoder_waves(en_a, en_b, mux_en, vlogic=1.8):
+    time = np.linspace(0, 10e-6, 101)
+    return {"time": time, "v(xdut.en_a)": np.full_like(time, en_a * vlogic),
+            "v(xdut.en_b)": np.full_like(time, en_b * vlogic), "v(xdut.mux_en)": np.full_like(time, mux_en * vlogic)}
+
+
+@pytest.mark.parametrize("levels, errors", [((1, 1, 0), 0), ((0.25, 1, 0), 1), ((1, 0, 1), 2), ((0, 0, 1), 3),
+                                            ((0.95, 1, 0.05), 0)])
+def test_normal_mode_errors(levels, errors):
+    assert post.normal_mode_errors(decoder_waves(*levels), 1.8, 2e-6, 8e-6) == errors
+
+
+def test_normal_mode_needs_every_output():
+    waves = decoder_waves(1, 1, 0)
+    del waves["v(xdut.mux_en)"]
+    with pytest.raises(PostError):
+        post.normal_mode_errors(waves, 1.8, 2e-6, 8e-6)
 
 
 def test_missing_raw_fails(tmp_path):

@@ -21,11 +21,15 @@ cbias ibias 0 2p
 
 * reset
 vreset reset_source 0 pwl(0 0 {t_release} 0 {t_release+1n} {vlogic})
-rreset reset_source reset_n 50
+rreset reset_source reset_n {r_reset_pin}
 
 * test mode pins, driven from test1_source and test0_source by each bench
-rtest1 test1_source test1 1k
-rtest0 test0_source test0 1k
+rtest1 test1_source test1 {r_test_pin}
+rtest0 test0_source test0 {r_test_pin}
+
+* driver impedances
+* The open-pin bench sets these again after this file to leave its pins open.
+.param r_reset_pin=50 r_test_pin=1k
 
 * tester channels
 rtap tap 0 1g
@@ -34,7 +38,10 @@ ccmp cmp 0 1p
 
 xdut vin vdd 0 vout clk vref ibias reset_n test1 test0 tap cmp kahlift
 
-* load: gate driver held on, current sink from iref
+* load: gate driver, current sink from iref
+* The driver's input stays low unless a bench sets drive_high, so the switch gate
+* sits at VOUT. The switching bench toggles it at 250 kHz.
 vload vout load 0
-vdrive drive 0 0
+vdrive drive 0 pulse(0 {drive_high} {t_drive} 20n 20n 1.98u 4u)
 xload load 0 drive load_ref rail_load
+.param drive_high=0 t_drive=0
