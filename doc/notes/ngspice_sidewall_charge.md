@@ -10,4 +10,4 @@ The n+ to p-well precharge junction (`sky130_fd_pr__diode_pw2nd_11v0`, 4900 um^2
 
 ## Fix
 
-None in the netlist yet. The same junction split into its bottom wall and its sidewall, each with its own coefficient, has no charge step. With that equivalent the bench runs at this crossing to its end with 579 uA of capability, 1.65 kOhm of output resistance and 3.49 V of gate stress, and at tt it matches the kit card within 0.1 mV on VOUT. It is not in `spice/pump.spice`, because a wrapper of two diodes would no longer match the drawn `pw2nd_11v0` in LVS once the pump is laid out. The crossing stays in the pending list until the simulator's sidewall term is mended or the equivalent is adopted for simulation.
+The junction is replaced by a g5v0d10v5 NMOS in the same isolated p-well (`XMPRE_1` to `XMPRE_20` in `spice/pump.spice`, 20 x 20/0.5 um), with gate, drain and body on VIN and source on VOUT. While VOUT is below VIN its channel and its BSIM4 source junction both conduct, and above VIN it is off with the junction reversed. BSIM4's junction charge has no such step, and LVS can match the transistor as drawn, which a two-diode equivalent could not. With it the pump's open-loop bench runs to its end at every crossing, this one included (579 uA of capability at 3.0 V in the open-loop bench there). At 300 uA it drops 0.59 V at tt, 0.68 V at ss, -40 C and 0.43 V at ff, 125 C, against 0.54, 0.63 and 0.40 V for the junction.
