@@ -1,17 +1,24 @@
-# Sampling flip-flop races in the whole-rail transient
+# Sampling flip-flop in the whole-rail transient
 
 ## Symptom
 
-In `load_step` at ff_hot, 10 uA, a burst at 82 us went on for four pulses although ABOVE was high from the first one, and VOUT reached 5.17 V. The light-window mean after the step back became 5.07 V, and the load-step error 70 mV, against 16 to 19 mV at the other points of the same run.
+An earlier `load_step` run at ff_hot, on the Yosys netlist of the control logic, showed a burst at 82 us that ran four pulses with ABOVE high, and a load-step error of 70 mV. The saved nodes showed the sample changing at a rising CLK edge across a time step of 265 ps. That explanation also said the master node flipped back at the next falling edge so that the gate passed every other pulse, which no saved waveform showed.
+
+## Runs
+
+`load_step` was run twice at ff_hot on the routed netlist of the control logic (sense core schematic, the rest as in `spice/`), saving CLK, the flop's clock (`clknet_1_0__leaf_clk_regs`), D (`net1`), Q (`sample`), the flop's clock inverters (`a_27_47#`, `a_193_47#`), its master (`a_543_47#`) and slave (`a_1108_47#`) nodes, and the clock gate's enable and latch node.
+
+| Run | CLK source | Largest step across a CLK edge | Sample edges off a falling edge | Pulses passed with the sample high | error_max_mv | CPU |
+|---|---|---|---|---|---|---|
+| default | `pulse`, 1 ns edges | 428 ps | 1 of 37 (89.10 us) | 0 of 76 | 16.58 | 328 s |
+| bounded | `pwl` with a point every 0.1 ns along each edge, repeated | 8 ps | 0 of 37 | 0 of 76 | 16.53 | 674 s |
 
 ## Cause
 
-The saved nodes of the kit's sky130_fd_sc_hd__dfrtn_1 show the sample changing on the wrong clock edges. At the rising CLK edge, one time step of 265 ps ends with the cell's inverted clock (a_27_47) half way down and its complement (a_193_47) still low. At that point both the master's PMOS pass gate and the slave's PMOS pass gate conduct, so D runs through both latches and Q rises half a cycle early. At the next falling edge the master node then flips back, so the gate passes every other pulse while ABOVE stays high. The same cell alone, at ff, 125 C and 1.98 V, with the same clock edge through 50 Ohm and 2 pF and D rising 9 ns after a falling edge, holds its state with time steps limited to 0.02, 1 and 10 ns. The race therefore comes from the step size that the whole rail's transient takes across the clock edge, not from the cell.
+In the default run one time step runs from 89.1001 to about 89.1008 us across a rising CLK edge, while D has been high since 89.063 us. Inside that single step both clock inverters of `dfrtn_1` swing (a_27_47# from 1.98 to 0.14 V, a_193_47# from 0 to 1.79 V), so the master's and the slave's pass gates are both seen conducting, and Q rises at the rising edge instead of 50 ns later at the falling one. With the edges taken in 0.1 ns steps the same window holds, and Q rises at 89.15 us as the cell's function says. The race is the integrator's, not the circuit's.
 
-## What was tried
-
-With `.option chgtol=1e-15` the same run shows no such burst (two pulses, VOUT at most 5.070 V) and takes 284 s against 223 s. With 1e-16 it takes 333 s, and steps inside the clock edges still reach 276 ps (430 ps at the default), so a tighter charge tolerance makes the race rarer but does not rule it out.
+Such an early sample cannot change what the pump does. The clock gate's latch is opaque while CLK is high, so the gate reads the sample only after the falling edge, when the flop has sampled D for real and the slave has taken the master's value. Both runs pass the same 76 pulses, and their load-step errors agree within 0.05 mV. The earlier four-pulse burst was not reproduced on the routed netlist.
 
 ## Status
 
-The sign-off runs keep ngspice's default tolerances, because the tighter one would take CI past its 30 minutes without bounding the step. Any whole-rail figure can carry such an event. It is listed in `signoff/pending` (sim_flop_race) until the synchroniser's clock edges are simulated with bounded steps.
+The sign-off benches keep the `pulse` clock, because the bounded edges double the CPU time of every rail transient. The pending row on the race is removed.
