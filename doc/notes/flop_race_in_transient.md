@@ -6,7 +6,7 @@ An earlier `load_step` run at ff_hot, on the Yosys netlist of the control logic,
 
 ## Runs
 
-`load_step` was run twice at ff_hot on the routed netlist of the control logic (sense core schematic, the rest as in `spice/`), saving CLK, the flop's clock (`clknet_1_0__leaf_clk_regs`), D (`net1`), Q (`sample`), the flop's clock inverters (`a_27_47#`, `a_193_47#`), its master (`a_543_47#`) and slave (`a_1108_47#`) nodes, and the clock gate's enable and latch node.
+`load_step` was run twice at ff_hot on the routed netlist of the control logic (sense core extracted, the rest as in `spice/`), saving CLK, the flop's clock (`clknet_1_0__leaf_clk_regs`), D (`net1`), Q (`sample`), the flop's clock inverters (`a_27_47#`, `a_193_47#`), its master (`a_543_47#`) and slave (`a_1108_47#`) nodes, and the clock gate's enable and latch node.
 
 | Run | CLK source | Largest step across a CLK edge | Sample edges off a falling edge | Pulses passed with the sample high | error_max_mv | CPU |
 |---|---|---|---|---|---|---|
