@@ -7,8 +7,18 @@ PYTHON ?= python3
 NGSPICE ?= ngspice
 CONFIGS := signoff/sense.toml signoff/kahlift.toml
 
-# Run every configuration, even after one fails, and fail if any did
-SIGNOFF_RUNS := status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+# Run the configurations side by side, then print each log and fail if any run did
+SIGNOFF_RUNS := runs=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); echo "signoff: starting $$config, log in $(BUILD)/signoff_$$name.log"; \
+	  signoff run $$config > $(BUILD)/signoff_$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
+	done; \
+	status=0; \
+	for run in $$runs; do \
+	  wait $${run%%:*} || status=1; \
+	  echo "signoff: $${run\#*:} finished"; cat $(BUILD)/signoff_$${run\#*:}.log; \
+	done; \
+	exit $$status
 
 # Corners as name:process:VDD:VIN:temperature
 CORNERS ?= tt:tt:1.8:3.3:27 ss_cold:ss:1.62:3.0:-40 ff_hot:ff:1.98:3.6:125
