@@ -19,7 +19,9 @@ MET2 = (69, 20)
 VIA2 = (69, 44)
 MET3 = (70, 20)
 VIA3 = (70, 44)
+MET3_PIN = (70, 16)
 MET4 = (71, 20)
+MET4_PIN = (71, 16)
 CAPM = (89, 44)
 NSDM = (93, 44)
 PSDM = (94, 20)
@@ -37,12 +39,17 @@ SPINE_PITCH = 0.8
 SPINE_WIDTH = 0.4
 
 # Nets carried on the met3 spine, in column order from the divider towards the groups
-SPINE = ["VOUT", "VSS", "VIN", "KG", "PBIAS", "OUT", "TAIL", "TAPI", "STAGE",
-         "DIODE", "PRE"]
+SPINE = ["VOUT", "VSS", "OUT", "VIN", "IBIAS", "KG", "PBIAS", "T2", "NB", "TAIL", "TAPI", "VREF",
+         "STAGE", "DIODE", "PRE"]
 
-# High-impedance comparator nets. Their tracks and spine columns keep a free pitch
-# on each side, because coupling to neighbours would slow the loop.
-QUIET = ("TAIL", "TAPI", "DIODE", "PRE", "STAGE")
+# High-impedance comparator nets, the bias and the full-swing output. Their tracks and
+# spine columns keep a free pitch on each side, because coupling to neighbours would
+# slow the loop or kick the bias at each decision. OUT's column runs between VSS and VIN.
+QUIET = ("TAIL", "TAPI", "VREF", "DIODE", "PRE", "STAGE", "PBIAS", "OUT")
+
+# Supplies leave on met4 straps along the bottom edge, signals on met3 at the top edge
+SUPPLIES = ("VOUT", "VIN", "VSS")
+SIGNALS = ("TAPI", "VREF", "IBIAS", "OUT")
 
 # Divider: units above the tap, and the row positions of the seven below it
 UPPER_UNITS = 22
@@ -75,7 +82,7 @@ def label(layer, text, x, y):
 def cut_line(layer, size, pitch, low, high, across, vertical=False):
     """Centre a line of square cuts between low and high, at `across` on the other axis."""
     count = max(1, int((high - low - size) / pitch + 1e-6) + 1)
-    start = (low + high) / 2 - ((count - 1) * pitch + size) / 2
+    start = snap((low + high) / 2 - ((count - 1) * pitch + size) / 2)
     for index in range(count):
         along = start + index * pitch
         if vertical:
@@ -96,7 +103,12 @@ def via_stack(x, y, low, high):
         box(layer, x - half, y - half, x + half, y + half)
 
 
-def tap_ring(x0, y0, x1, y1, implant):
+def tap_ring(x0, y0, x1, y1, implant, below=(), above=()):
+    """Draw a tap ring contacted along its whole length.
+
+    The sides are met1 where no stub crosses them. Stubs cross the bottom and top sides
+    at the x positions in below and above, so those sides carry met2 on met1 pads set
+    between the stubs."""
     for a, b, c, d in ((x0, y0, x1, y0 + 0.29), (x0, y1 - 0.29, x1, y1),
                        (x0, y0, x0 + 0.29, y1), (x1 - 0.29, y0, x1, y1)):
         box(TAP, a, b, c, d)
@@ -109,9 +121,21 @@ def tap_ring(x0, y0, x1, y1, implant):
     cut_line(LICON, 0.17, 0.5, y0 + 0.5, y1 - 0.5, x0 + 0.06, vertical=True)
     cut_line(LICON, 0.17, 0.5, y0 + 0.5, y1 - 0.5, x1 - 0.23, vertical=True)
 
-    # tie the top-left corner up to met1
-    box(MCON, x0 + 0.06, y1 - 0.23, x0 + 0.23, y1 - 0.06)
-    box(MET1, x0 + 0.015, y1 - 0.29, x0 + 0.275, y1)
+    # left and right sides on met1
+    for x in (x0, x1 - 0.29):
+        cut_line(MCON, 0.17, 0.36, y0 + 0.1, y1 - 0.1, x + 0.06, vertical=True)
+        box(MET1, x + 0.015, y0, x + 0.275, y1)
+
+    # bottom and top sides on met2, through pads between the stubs
+    for y, stubs in ((y0, below), (y1 - 0.29, above)):
+        x = x0 + 1.0
+        while x < x1 - 1.0:
+            if all(abs(x - stub) >= 0.5 for stub in stubs):
+                box(MCON, x - 0.085, y + 0.06, x + 0.085, y + 0.23)
+                box(MET1, x - 0.16, y, x + 0.16, y + 0.29)
+                box(VIA1, x - 0.075, y + 0.07, x + 0.075, y + 0.22)
+            x += 1.0
+        box(MET2, x0 + 0.5, y, x1 - 0.5, y + 0.29)
     return (x0 + 0.145, y1 - 0.145)
 
 
@@ -334,7 +358,9 @@ class Group:
             label(MET1, net, centre, (near + far) / 2)
 
         # guard ring and well
-        tie = tap_ring(self.x0, ring_bottom, self.right, ring_top, PSDM if self.kind == "n" else NSDM)
+        below = [pin[0] for pin in self.channels[0].pins]
+        above = [pin[0] for pin in self.channels[-1].pins]
+        tie = tap_ring(self.x0, ring_bottom, self.right, ring_top, PSDM if self.kind == "n" else NSDM, below, above)
         self.channels[-1].pins.append((*tie, self.ring_net, 1))
         self.bounds = (self.x0 - 0.33, ring_bottom - 0.33, self.right + 0.33, ring_top + 0.33)
         if self.kind == "p":
@@ -406,7 +432,7 @@ def divider(x0, y0):
 
     # guard ring to VSS
     ring = (x0, y0 - head - 0.89, last + 1.39, y0 + UNIT_LENGTH + head + 0.89)
-    tie = tap_ring(*ring, PSDM)
+    tie = tap_ring(*ring, PSDM, [pin[0] for pin in bottom_channel.pins], [pin[0] for pin in top_channel.pins])
     top_channel.pins.append((*tie, "VSS", 1))
     return top_channel, bottom_channel, ring
 
@@ -448,21 +474,31 @@ def build():
 
     bias = Group([
         ([Device("VIN", "STAGE", "OUT", 0.42, 1), vin_unit("VIN", "VIN", "gate"), vin_unit("PBIAS", "TAIL"),
-          vin_unit("PBIAS", "TAIL"), vin_unit("PBIAS", "STAGE"), vin_unit("PBIAS", "PBIAS", "drain"),
-          vin_unit("PBIAS", "TAIL"), vin_unit("PBIAS", "TAIL"), vin_unit("VIN", "VIN", "gate")], False),
+          vin_unit("PBIAS", "TAIL"), vin_unit("PBIAS", "T2"), vin_unit("PBIAS", "PBIAS", "drain"),
+          vin_unit("PBIAS", "T2"), vin_unit("PBIAS", "TAIL"), vin_unit("PBIAS", "TAIL"),
+          vin_unit("VIN", "VIN", "gate")], False),
     ], "p", "VIN", x0)
+
+    # second stage pair, in its own well on T2
+    def t2_dummy():
+        return Device("T2", "T2", "T2", 4, 2, tie="gate")
+
+    second = Group([
+        ([t2_dummy(), Device("T2", "PRE", "STAGE", 4, 2), Device("T2", "DIODE", "NB", 4, 2), t2_dummy()], False),
+    ], "p", "T2", x0)
 
     # gain limit, output inverter and bias mirror below, mirror load and output-stage unit in common centroid above
     def nmos_dummy(w, gate_shift):
         return Device("VSS", "VSS", "VSS", w, 8, gate_shift, "gate")
 
     mirror = Group([
-        ([Device("VSS", "STAGE", "OUT", 0.42, 1), Device("PRE", "VIN", "DIODE", 0.42, 20, -3),
+        ([Device("VSS", "STAGE", "OUT", 0.42, 1), Device("VSS", "NB", "STAGE", 2, 4),
+          Device("VSS", "NB", "NB", 2, 4, tie="drain"), Device("PRE", "VIN", "DIODE", 0.42, 20, -3),
           nmos_dummy(4, 1.5), Device("VSS", "IBIAS", "IBIAS", 4, 8, 1.5, "drain"),
           Device("VSS", "IBIAS", "PBIAS", 4, 8, 1.5), nmos_dummy(4, 1.5)], False),
         ([nmos_dummy(1.2, -1.5), Device("VSS", "DIODE", "DIODE", 1.2, 8, -1.5, "drain"),
-          Device("PRE", "DIODE", "VSS", 1.2, 8, -1.5), Device("STAGE", "PRE", "VSS", 1.2, 8, -1.5),
-          Device("PRE", "DIODE", "VSS", 1.2, 8, -1.5), Device("VSS", "DIODE", "DIODE", 1.2, 8, -1.5, "drain"),
+          Device("VSS", "DIODE", "PRE", 1.2, 8, -1.5), nmos_dummy(1.2, -1.5),
+          Device("VSS", "DIODE", "PRE", 1.2, 8, -1.5), Device("VSS", "DIODE", "DIODE", 1.2, 8, -1.5, "drain"),
           nmos_dummy(1.2, -1.5)], False),
     ], "n", "VSS", x0)
 
@@ -482,7 +518,7 @@ def build():
     ], "p", "TAIL", x0)
 
     # plan every channel against the spine
-    groups = [leaker, bias, mirror, pair]
+    groups = [leaker, bias, second, mirror, pair]
     channels = [top_channel, bottom_channel] + [channel for group in groups for channel in group.channels]
     seen = {}
     for channel in channels:
@@ -537,10 +573,31 @@ def build():
     top_channel.draw(max(divider_ring[3], mim_top, y) + 0.6, spine_x, spine_ends)
 
     # spine, with every port and spine net labelled on it
+    (left, bottom), (right, top) = cell.bounding_box()
+    strap_top = bottom - 0.6
+    strap_bottom = strap_top - 1.6 * len(SUPPLIES) + 0.6
+    top += 0.6
     for net, ys in spine_ends.items():
         x = spine_x[net]
-        box(MET3, x - SPINE_WIDTH / 2, min(ys) - 0.3, x + SPINE_WIDTH / 2, max(ys) + 0.3)
+        low, high = min(ys) - 0.3, max(ys) + 0.3
+        if net in SUPPLIES:
+            low = strap_bottom
+        if net in SIGNALS:
+            high = top
+            box(MET3_PIN, x - SPINE_WIDTH / 2, top - 0.6, x + SPINE_WIDTH / 2, top)
+            label(MET3_PIN, net, x, top - 0.3)
+        box(MET3, x - SPINE_WIDTH / 2, low, x + SPINE_WIDTH / 2, high)
         label(MET3, net, x, max(ys))
+
+    # supply straps along the bottom edge, each joined to its column
+    for index, net in enumerate(SUPPLIES):
+        y = strap_bottom + index * 1.6
+        box(MET4, left, y, right, y + 1.0)
+        box(MET4_PIN, left, y, right, y + 1.0)
+        label(MET4_PIN, net, left + 0.5, y + 0.5)
+        x = spine_x[net]
+        for offset in (0.2, 0.6):
+            box(VIA3, x - 0.1, y + offset, x + 0.1, y + offset + 0.2)
 
     # thick-oxide marker over every transistor
     box(HVI, x0 - 0.93, min(g.bounds[1] for g in groups) - 0.6,

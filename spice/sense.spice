@@ -3,7 +3,7 @@
 .subckt sense VOUT VIN VSS VREF IBIAS TAPI OUT
 
 * Upper string, 22 units
-XRU1 VOUT UP1 VSS sky130_fd_pr__res_high_po w=1 l=103.5 $ 34 kOhm unit, 0.2% mismatch each
+XRU1 VOUT UP1 VSS sky130_fd_pr__res_high_po w=1 l=103.5 $ 34 kOhm unit, about 0.35% mismatch each
 XRU2 UP1 UP2 VSS sky130_fd_pr__res_high_po w=1 l=103.5
 XRU3 UP2 UP3 VSS sky130_fd_pr__res_high_po w=1 l=103.5
 XRU4 UP3 UP4 VSS sky130_fd_pr__res_high_po w=1 l=103.5
@@ -75,9 +75,14 @@ XMLO2 PRE DIODE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=8 ad=0.348 as=0.348
 * The triode device holds the preamp gain to 9 to 28 with a 7 to 13 MHz pole, so PRE recovers from a decision in well under 100 ns. It carries almost no current at balance, because PRE sits near the DIODE level there.
 XMRG PRE VIN DIODE VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.6 to 1.4 MOhm in triode
 
-* Output stage
-XMPU STAGE PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ PMOS unit, 2 uA
-XMSN STAGE PRE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=8 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ one mirror unit, same current density
+* Second stage
+* A PMOS pair compares PRE with DIODE, which is PRE's level at balance, so the stage has no offset of its own beyond mismatch, and that is divided by the preamp's gain. Its devices are several times shorter than a mirror unit, so it has several times the transconductance, which cuts the loop latency. Smaller devices (w=2 l=1 and w=0.5 l=1) were faster but raised the trip sigma from 9.5 to 11.5 mV over 300 samples, so these areas are kept.
+XMS1 T2 PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ two PMOS units, 4 uA
+XMS2 T2 PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMSA STAGE PRE T2 T2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSB NB DIODE T2 T2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNB NB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNS STAGE NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Bias-loss leaker
 * The leaker pulls STAGE low when the bias is absent, so OUT reads above and the pump stays masked. Its gate comes from a diode fed from VIN through a long stack, so it runs without the bias and stays saturated, which keeps both its conductance and its channel capacitance off STAGE.
