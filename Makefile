@@ -122,7 +122,7 @@ crossings: ctrl layout $(CROSSING_DECKS:%=$(BUILD)/crossings/%.sp)
 # Print the trip sigma of 300 mismatch samples of the extracted sense core
 .PHONY: trip_sigma_300
 trip_sigma_300: layout
-	signoff sim signoff/sense.toml trip --corner tt --samples 300
+	signoff sim -j 2 signoff/sense.toml trip --corner tt --samples 300
 
 # Run the testbench in Icarus on the RTL and on the routed gates
 logic: ctrl
