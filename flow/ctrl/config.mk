@@ -24,7 +24,10 @@ export DIE_AREA = 0 0 60 60
 export CORE_AREA = 10.12 10.88 49.68 48.96
 
 # Timing repair
+# Keep hold repair off dlygate4sd3_1, because ngspice 45 rejects the kit's ss
+# model bin for its 0.42/0.5 um hvt PMOS and every slow-corner run then aborts.
 export HOLD_SLACK_MARGIN = 0.1
+export DONT_USE_CELLS += sky130_fd_sc_hd__dlygate4sd3_1
 
 # Kept cells
 export PRE_FLOORPLAN_TCL = $(CTRL_FLOW_DIR)/keep.tcl
