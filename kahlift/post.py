@@ -145,11 +145,19 @@ def stack_over_vin(waves):
     return max(float(np.max(waves[f"v({node})"] - waves["v(vin)"])) for node in STACK_NODES)
 
 
+def release_cycles(rising, release):
+    """Cycle starts from the plate edges after reset release.
+
+    A plate can follow the clock shifter once while the supplies ramp, and that edge must not
+    make the start-up burst look like a skip cycle."""
+    return waveform.cycle_starts(rising[rising >= release], CLOCK_PERIOD)
+
+
 def post_startup(folder, parameters):
     waves = load(folder, "rail.raw")
     vdd, release = need(parameters, "vdd", "t_release")
     bota_rise, _ = edges(waves, "xdut.bota", vdd / 2)
-    starts = waveform.cycle_starts(bota_rise, CLOCK_PERIOD)
+    starts = release_cycles(bota_rise, release)
     time, vout = waves["time"], waves["v(vout)"]
     figures = {
         "startup_us": 1e6 * waveform.settle_time(time, vout, starts, release, *WINDOW),

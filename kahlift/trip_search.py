@@ -49,7 +49,7 @@ vtest0 test0_source 0 pwl(0 0 {T_TEST} 0 {T_TEST + 1e-9} {vlogic})
 rtest0 test0_source test0 1k
 rtap tap 0 1g
 ctap tap 0 10p
-ccmp cmp 0 10p
+ccmp cmp 0 1p
 vforce force 0 dc {(SEARCH_LOW + SEARCH_HIGH) / 2}
 rforce force vout 10
 

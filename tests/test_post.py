@@ -3,6 +3,7 @@ import pytest
 
 from kahlift import post
 from kahlift.post import PostError
+from kahlift.waveform import MeasureError
 from helpers import PERIOD, plate_waves, write_raw
 
 
@@ -197,3 +198,16 @@ def test_walk_settles_over_a_whole_step():
     # 11 us - 9 us falls just short of 2 us in floating point
     figures = post.walk_figures(walk_waves((5.0, 5.0, 4.96, 4.98, 5.02, 4.99, 5.01)), {**WALK_TIMES, "t_settle": 2e-6})
     assert figures["vout_mean_01_v"] == pytest.approx(4.99, abs=1e-4)
+
+
+def test_start_up_cycles_ignore_edges_before_release():
+    burst = [8e-6 + k * PERIOD for k in range(20)]
+    rising = np.array([0.96e-6] + burst + [15e-6, 15.1e-6, 22e-6])
+    starts = post.release_cycles(rising, 8e-6)
+    assert starts[:20] == pytest.approx(burst)
+    assert starts[20:] == pytest.approx([15e-6, 22e-6])
+
+
+def test_start_up_cycles_need_an_edge_after_release():
+    with pytest.raises(MeasureError):
+        post.release_cycles(np.array([0.96e-6]), 8e-6)

@@ -31,7 +31,7 @@ rtest0 test0_source test0 {r_test_pin}
 * The open-pin bench sets these again after this file to leave its pins open.
 .param r_reset_pin=50 r_test_pin=1k
 
-* tester channels
+* tester channel on TAP, and CMP's route and output-cell input
 rtap tap 0 1g
 ctap tap 0 10p
 ccmp cmp 0 1p
