@@ -17,8 +17,9 @@ mode brings the divider tap to a pin so that a tester can search the trip with t
 
 The bottom plates of the two branches switch together in antiphase, with break-before-make only
 inside each driver, so no cross-coupled switch conducts backwards. Each output PMOS has a
-two-transistor body selector. While reset is held, an n+ to p-well junction in the charge
-switches' deep n-well on VIN precharges VOUT to about VIN minus 0.4 to 0.6 V. The trip is
+two-transistor body selector. While reset is held, a g5v0d10v5 NMOS in the charge switches'
+deep n-well, with gate, drain and body on VIN and source on VOUT, precharges VOUT to about VIN
+minus 0.4 to 0.7 V (300 uA, hot to cold). The trip is
 VREF x 29/7 = 4.97 V.
 
 The divider and the comparator form one drawn block, `sense`. Its layout is drawn by
@@ -145,7 +146,7 @@ Other targets:
 | RESET_N | input | 0 to VDD | 1 ns edges through 50 Ohm |
 | TEST1, TEST0 | input | 0 to VDD | static through 1 kOhm |
 | TAP | analog output | about 1.2 V | 1 GOhm and 10 pF |
-| CMP | output | 0 to VDD | 10 pF |
+| CMP | output | 0 to VDD | 1 pF (route and the chip's output-cell input) |
 
 ## Modes
 
@@ -156,7 +157,9 @@ Other targets:
 | 10 | branch A alone | bottom plate B floats | off |
 | 11 | branch B alone | bottom plate A floats | off |
 
-RESET_N low masks the clock and clears CMP. CMP is the comparator decision sampled on the falling
+RESET_N low masks the clock and clears CMP. TEST1, TEST0 and RESET_N each have a weak pull-down
+to VSS inside the macro (a 0.42/20 um NMOS with its gate on VDD, 0.4 to 1.8 uA with the pin high),
+so an open test pin reads as normal operation and an open RESET_N holds the rail in reset. CMP is the comparator decision sampled on the falling
 clock edge, so in mode 01 the tester watches CMP while it steps the forced VOUT.
 
 ## Layout of the repository
@@ -174,8 +177,9 @@ clock edge, so in mode 01 the tester watches CMP while it steps the forced VOUT.
 | `tests/` | pytest tests, the logic testbench and the planted faults |
 | `doc/` | the datasheet, the design review, the crossings table, the plots and notes on design failures met on the way |
 
-The built netlist of the control logic and the GDS are not committed. `make ctrl` writes the netlist
-from `rtl/ctrl.sv` with Yosys onto sky130_fd_sc_hd, `make layout` draws the GDS, and `make bench`
+The built netlist of the control logic and the GDS are not committed. `make flow` takes
+`rtl/ctrl.sv` through the stock OpenROAD flow, `make ctrl` netlists the flow's routed block to the
+kit's transistors for the rail benches and the gate-level logic benches, `make layout` draws the GDS, and `make bench`
 writes the list of nodes that the stress check reads. The stress check judges every g5v0d10v5
 gate against its drain, source and body, every drain and source junction, every PMOS n-well and
-every kit diode (the precharge junction and the deep n-well) against the substrate.
+every kit diode (the deep n-well) against the substrate.

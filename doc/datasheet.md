@@ -33,10 +33,10 @@ are characterised as schematics with estimated wire loads.
 | CLK | input | 10 MHz, 0 to VDD | pump clock, 50 % duty |
 | VREF | input | 1.2 V | reference; the pin draws no DC current |
 | IBIAS | input | 2 uA into the pin | comparator bias |
-| RESET_N | input | 0 to VDD | low masks the clock and clears CMP |
-| TEST1, TEST0 | input | 0 to VDD | test mode, see below |
+| RESET_N | input | 0 to VDD | low masks the clock and clears CMP; pulled down inside, so open holds reset |
+| TEST1, TEST0 | input | 0 to VDD | test mode, see below; pulled down inside, so open means normal operation |
 | TAP | analog output | about 1.2 V | divider tap, connected in mode 01 only |
-| CMP | output | 0 to VDD | comparator decision, sampled on the falling CLK edge |
+| CMP | output | 0 to VDD, 1 pF | comparator decision, sampled on the falling CLK edge; reaches the tester through the chip's output cell |
 
 ## Modes
 
@@ -47,9 +47,21 @@ are characterised as schematics with estimated wire loads.
 | 10 | branch A alone | bottom plate B floats | off |
 | 11 | branch B alone | bottom plate A floats | off |
 
-While RESET_N is low, the clock is masked and VOUT precharges through an n+ to p-well junction to
-about VIN less 0.5 V. After release the pump runs every cycle until the rail reaches its trip. In
+While RESET_N is low, the clock is masked and VOUT precharges through an NMOS in the charge
+switches' p-well (gate, drain and body on VIN, source on VOUT) to about VIN less 0.4 to 0.7 V at
+300 uA, hot to cold. Above VIN the device is off. After release the pump runs every cycle until the rail reaches its trip. In
 the single-branch modes the rail still regulates, with half the pump's strength.
+
+### Open pins
+
+| Pin | Open-circuit state | Result |
+|---|---|---|
+| TEST1, TEST0 | pulled to VSS by 0.4 to 1.8 uA (a 0.42/20 um NMOS on VDD) | normal operation (mode 00) |
+| RESET_N | pulled to VSS the same way | reset held: clock masked, VOUT at its precharge level |
+| VREF, IBIAS | no pull | with IBIAS absent the comparator reads above, so the pump stays masked |
+
+Driven high, each pull-down draws at most 1.8 uA, so a 1 kOhm driver loses under 2 mV. The
+current from a RESET_N driver held high is counted in the no-load current.
 
 ## Electrical characteristics
 
