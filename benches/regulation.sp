@@ -1,7 +1,12 @@
 * Kahlift regulation over whole skip cycles
 .param t_ramp=2u t_bias=1u ibias_level=2u t_release=8u
 .param t_measure=25u
-.param t_stop={iload < 50u ? 110u : 45u}
+
+* Run length
+* The no-load skip cycle runs about 30 us, so that row keeps 110 us for three
+* whole cycles. At 10 uA a cycle lasts under 9 us (ff_hot, 3.6 V), so 60 us
+* leaves at least three whole cycles after t_measure.
+.param t_stop={iload < 5u ? 110u : iload < 50u ? 60u : 45u}
 
 .include benches/include/load.spice
 .include spice/kahlift.spice
