@@ -16,13 +16,6 @@ VFORCE VFORCE_SRC 0 4.9
 .control
 set num_threads=1
 
-* Read the leaker currents below the trip
-op
-let leak_na = @m.xsense.xmkl1.msky130_fd_pr__nfet_g5v0d10v5[id] * 1e9
-let reference_na = @m.xsense.xmkd.msky130_fd_pr__nfet_g5v0d10v5[id] * 1e9
-echo "leaker_na = $&leak_na"
-echo "leaker_reference_na = $&reference_na"
-
 * Find the rising OUT edge
 dc vforce 4.9 5.05 0.1m
 let half = v(vin)[0] / 2

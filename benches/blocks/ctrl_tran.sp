@@ -97,7 +97,11 @@ while k < cycles
   let trip_test = (v(test0)[rise_index] gt half) * (v(test1)[rise_index] lt half)
   let sample = sample_now * reset_fall
   let expect = reset_rise * (1 - sample) * (1 - trip_test)
-  let window = v(gclk)[rise_index - 100, rise_index + 800]
+  let window_end = rise_index + 800
+  if window_end > length(v(gclk)) - 1
+    let window_end = length(v(gclk)) - 1
+  end
+  let window = v(gclk)[rise_index - 100, window_end]
   let peak = vecmax(window)
   let width = mean(window gt half) * length(window) * step
   let decided = (sample_now eq sample_early) * (sample_now eq sample_late)
