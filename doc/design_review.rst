@@ -259,3 +259,124 @@ the control logic's CMP driver, so it is reviewed like a change of the plan.
        and asserts reset at 2 ns (note logic_reset_clock_step).
      - ``make -s logic``: unknown_outputs 0 on the gates and on the RTL. A copy with a synchronous
        reset gave 775 failures and 2 unknown outputs.
+
+Cases from the review of the specification as built
+---------------------------------------------------
+
+The built rail, its drawn sense core, the model, the logic and its flow were read again, and the
+rail was run at a fourth corner, ff_cold (ff, -40 C, 3.6 V, 1.98 V, low MIM and poly), which the
+locked limits now hold. Rows R1 to R11 follow the order of the repairs. Unless a row says otherwise
+its figures come from ``signoff sim signoff/kahlift.toml BENCH --corner CORNER`` with the sense
+core extracted and the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - R1
+     - Fast switches with the smallest output capacitor give the largest ripple: 191.6 mV at
+       ff_cold, 3.6 V, 300 uA, with bursts of 10 packets. ABOVE rose about 180 ns after the tap
+       crossed VREF, because the output stage moved its 16 fF node with well under 1 uA.
+     - serious
+     - The comparator's output stage became a PMOS second stage that compares PRE with DIODE on a
+       4 uA tail and drives an NMOS mirror (note comparator_second_stage). A project bench,
+       ``switching``, runs the load's gate driver at 250 kHz beside 300 uA at 3.0 and 3.6 V.
+     - Latency for a 6 mV step at the tap, rise and fall, 433 and 349 ns before, 153 and 167 ns
+       after at tt; 135 and 114 ns at ff_cold. Ripple at 3.6 V, 300 uA: 127.2 mV at tt,
+       123.4 mV at ff_hot and 125.0 mV at ff_cold (6 packets). Trip sigma over 30 samples
+       10.42 mV (was 11.80), 9.67 mV over 300 samples (``make trip_sigma_300``). The table of
+       every corner is in the closing CI run.
+   * - R2
+     - The precharge junction's card (pw2nd_11v0) steps its sidewall charge in forward bias under
+       ngspice 45, so start-up stopped with "Timestep too small" at crossings outside the locked
+       corners, and the pump's open-loop bench stopped at ss, -40 C with passives high.
+     - serious
+     - Precharge through 20 g5v0d10v5 NMOS of 20/0.5 um in the switches' isolated p-well, with
+       gate, drain and body on VIN and source on VOUT (note ngspice_sidewall_charge).
+     - The pump's open-loop bench reaches its end at all 11 crossings, ss, -40 C with passives
+       high included (579 uA of capability at 3.0 V). At ss_cold, 3.0 V, 300 uA the precharge
+       level is 2.32 V, VIN carries 0.313 mA while reset is held, and ``startup`` gives 11.9 us.
+       The first-edge gate stress at ff_hot, 3.6 V is 5.08 V. The drop at -40 C, 0.64 to 0.68 V,
+       is past the plan's 0.6 V and stays listed (crossing_precharge_drop).
+   * - R3
+     - With TEST1 and TEST0 open the decoder's inputs float, so at sf, -40 C, 3.0 V, 300 uA
+       EN_A sat at 0.4 to 0.5 V and VOUT settled at 2.4 V. An open RESET_N is as undefined.
+     - serious
+     - A 0.42/20 um NMOS with its gate on VDD pulls each of TEST1, TEST0 and RESET_N to VSS
+       (``spice/pulldown.spice``), 0.4 to 1.8 uA with the pin high. The current of a RESET_N
+       driver held high is counted in the supply current.
+     - ``open_pins`` at tt with the pins behind 1 TOhm: normal mode reached (0 decoder errors),
+       VOUT 4.981 V at 300 uA, test pins at 0.2 mV, and with RESET_N open too no GCLK pulse and
+       VOUT held at 2.71 V. The other corners are in the closing CI run.
+   * - R4
+     - A note said that a coarse step across a CLK edge raced the sampling flip-flop and passed
+       every other pulse, which a race cannot do by itself.
+     - serious
+     - None in the circuit. Runs with default and bounded clock edges show the race is the
+       integrator's, and that an early sample is never read by the clock gate (note
+       flop_race_in_transient). The pending row is removed.
+     - ``load_step`` at ff_hot on the routed logic: default edges 1 of 37 sample edges at a rising
+       CLK edge (428 ps step), bounded edges none (8 ps steps). Both pass 76 pulses, none with the
+       sample high, and give error_max_mv 16.58 and 16.53.
+   * - R5
+     - The rail simulated Yosys's netlist of the logic while the flow re-synthesised it and added
+       buffers, a clock tree and hold repair, so the routed paths were never simulated.
+     - serious
+     - ``make ctrl`` netlists the flow's routed block (``6_final_pg.v``) to the kit's transistors
+       for the rail and the gate-level logic benches (note ctrl_routed_netlist). The flow keeps
+       dlygate4sd3_1 out, whose PMOS bin ngspice rejects at ss.
+     - ``make -s flow_report``: 0 violations, setup slack 41.0 and 40.4 ns and hold slack 0.48 and
+       0.13 ns at slow and fast. ``make logic``: 0 failures and 0 unknown outputs on the routed
+       gates. ``ctrl_tran`` at ss_cold: CLK to GCLK 1.01 ns, CLK fall to sample 1.32 ns.
+   * - R6
+     - The comparator offset and the 60-sample core sigma come from DC sweeps of the extracted
+       core but were labelled as the model's, and no planted fault moved a figure that the model
+       computes.
+     - medium
+     - Every figure is labelled by its source. A project row, model_mean_output, holds the
+       model's mean output at tt, 3.3 V, 300 uA, and the fault divider_miscount_model plants the
+       divider miscount against it.
+     - ``model_mean`` at tt: 4.980 V. With the fault, 4.812 V, outside 4.90 to 5.10 V.
+   * - R7
+     - The model's measurement code had no known-answer tests.
+     - medium
+     - Known-answer tests for the noise integration, resistor share, transfer gain, pad drop,
+       output capacitance, efficiency, yield statistics and the trip search's bounds.
+     - pytest (``tests/test_model_measures.py``). 18 breakages planted by hand on a copy (factors
+       of two, signs, swapped bounds) were each caught.
+   * - R8
+     - The trip yield was printed from a Gaussian fitted to 60 samples, with an unsourced process
+       term.
+     - minor
+     - The yield bench prints the closed form, its value at the upper 95 % bound of sigma and the
+       draws' mean. The process term comes from one kit sigma of each g5v0d10v5 threshold (note
+       process_monte_carlo), and the combined sigma is named combined_sigma_mv.
+     - ``yield`` at tt on the old comparator: 10.39 mV (bound 12.27 mV), closed form 99.9999 %,
+       99.9954 % at the bound.
+   * - R9
+     - The crossings were run and judged by a 479-line runner of the project's own.
+     - medium
+     - ``signoff/crossings.toml``, a configuration of kind models with the crossings as corners
+       and the block rows, run by ``make crossings`` outside CI.
+     - ``doc/crossings.md``, generated by that run.
+   * - R10
+     - The sense core's rings reached their rails at one corner, its mirror row faced two ways,
+       OUT ran beside PBIAS (2.41 fF), and no port had a pin shape.
+     - medium
+     - Rings contacted along their length, one orientation, OUT and PBIAS routed apart, every
+       port at the edge with a pin shape. The leaker fold, the fill blockage and hand-placed wires
+       are not done and stay listed (sense_layout_rework).
+     - ``signoff run signoff/sense.toml``: SIGNOFF PASS, 20221 um^2. OUT to PBIAS 0.94 fF, OUT to
+       TAIL 0.07 fF. Trip sigma of the core alone 10.44 mV over 30 samples.
+   * - R11
+     - The plan put the tester's 10 pF on CMP, twice the load up to which the kit characterises
+       its strongest buffer.
+     - minor
+     - CMP carries 1 pF (route and output-cell input) and is driven by buf_8.
+     - ``make -s flow_report``: CMP slew 3.30 ns against 16.21 ns and 1.00 pF against 5.00 pF at
+       the slow corner. The pending row cmp_pin_drive is removed.
