@@ -29,5 +29,13 @@ export CORE_AREA = 10.12 10.88 49.68 48.96
 export HOLD_SLACK_MARGIN = 0.1
 export DONT_USE_CELLS += sky130_fd_sc_hd__dlygate4sd3_1
 
+# Clock and ports
+# CLK has two sinks, so its pin drives them without a tree (cts.tcl). Each
+# input keeps a buf_1 next to its pin, because an unbuffered ABOVE route needs
+# an antenna diode, and the kit's diode_2 subcircuit carries its area in units
+# that pin ABOVE to ground in ngspice. The outputs drive level_up directly.
+export BUFFER_PORTS_ARGS = -inputs -buffer_cell sky130_fd_sc_hd__buf_1
+export PRE_CTS_TCL = $(CTRL_FLOW_DIR)/cts.tcl
+
 # Kept cells
 export PRE_FLOORPLAN_TCL = $(CTRL_FLOW_DIR)/keep.tcl
