@@ -42,7 +42,7 @@ The first routed netlist spent 100 of its 278 transistors on clock buffers and 6
 
 `flow/ctrl/cts.tcl` now names CLK as a net that the tree builder skips, so the CLK pin drives the clock gate and the flip-flop directly. Its slew at both sinks is the 1.00 ns input transition of the constraints, against 1.50 ns. `flow/ctrl/config.mk` buffers the inputs alone, each with a buf_1, and the outputs drive level_up without a buffer. Hold repair then adds one clkdlybuf4s50_1 on TEST0.
 
-The inputs must keep a buffer. With no port buffer at all (`DONT_BUFFER_PORTS = 1`) the route from the ABOVE pin to the flip-flop needs an antenna diode, and the flow adds a diode_2 there. The kit's SPICE library gives that diode `area=4.347e+11 perim=2.64e+06` with no unit suffix, where its transistor lines carry the `u` that ngspice needs, and `build/ctrl/ctrl_cells.spice` copies the line as it is. That file is included ahead of the rail's own cell copies (which hold `area=0.4347 perim=2.64`), so ngspice keeps its subcircuit, simulates a junction far larger than the drawn one, and ABOVE stays at 0 V. In `signoff sim signoff/kahlift.toml startup --corner ss_cold --at vdd=3.0` the comparator's output in the VIN domain went high at the trip, ABOVE never left 0 V, the pump never skipped and VOUT rose past 5.2 V, so the start-up measurement failed ("the cycle mean never settled inside the window"). With a buf_1 next to each input pin the route needs no diode. The block with no clock tree and no port buffers held 130 transistors, and a clock tree of clkbuf_2 with no port buffers held 176, both with that diode on ABOVE.
+The inputs must keep a buffer. With no port buffer at all (`DONT_BUFFER_PORTS = 1`) the route from the ABOVE pin to the flip-flop needs an antenna diode, and the flow adds a diode_2 there. The kit's SPICE library gives that diode `area=4.347e+11 perim=2.64e+06` with no unit suffix, where its transistor lines carry the `u` that ngspice needs, and `build/ctrl/ctrl_cells.spice` copies the line as it is. That file is included ahead of the run's own cell copies (which hold `area=0.4347 perim=2.64`), so ngspice keeps its subcircuit, simulates a junction far larger than the drawn one, and ABOVE stays at 0 V. In `signoff sim signoff/kahlift.toml startup --corner ss_cold --at vdd=3.0` the comparator's output in the VIN domain went high at the trip, ABOVE never left 0 V, the pump never skipped and VOUT rose past 5.2 V, so the start-up measurement failed ("the cycle mean never settled inside the window"). With a buf_1 next to each input pin the route needs no diode. The block with no clock tree and no port buffers held 130 transistors, and a clock tree of clkbuf_2 with no port buffers held 176, both with that diode on ABOVE.
 
 The block's flow figures, from `make -s flow_report`, and the logic bench, from `make logic`:
 
