@@ -142,7 +142,7 @@ logic_gates: ctrl
 flow: $(BUILD)/flow/flow.stamp
 
 $(BUILD)/flow/flow.stamp: rtl/ctrl.sv flow/ctrl/config.mk flow/ctrl/constraint.sdc flow/ctrl/keep.tcl \
-		flow/ctrl/corner.tcl flow/ctrl/netlist.tcl scripts/flow.sh
+		flow/ctrl/corner.tcl flow/ctrl/netlist.tcl flow/ctrl/cts.tcl scripts/flow.sh
 	scripts/flow.sh $(BUILD)/flow
 
 # Print the route violations and the slack at each corner of the netlisted run

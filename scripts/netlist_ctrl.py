@@ -13,6 +13,7 @@ SUBCKT_PORTS = ["VDD", "VSS", "CLK", "RESET_N", "ABOVE", "TEST1", "TEST0",
                 "GCLK", "EN_A", "EN_B", "MUX_EN", "CMP"]
 SUPPLY_PINS = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 DEVICE_LINE = re.compile(r"^\s*[A-Za-z]")
+BARE_GEOMETRY = re.compile(r"\b(w|l|area|perim|pj)=[-+]?[0-9.]+(e[-+]?[0-9]+)?(?=\s|$)", re.IGNORECASE)
 
 
 def log(message):
@@ -63,6 +64,15 @@ def has_devices(text):
     """Whether a kit subcircuit holds any device line between its header and .ends."""
     body = text.splitlines()[1:-1]
     return any(DEVICE_LINE.match(line) for line in body)
+
+
+def bare_geometry(text):
+    """Device sizes in a kit subcircuit written without the unit suffix that its transistors carry.
+
+    The kit writes the antenna diode's area and perimeter so, and copied as they are they give
+    a junction large enough to pin its net."""
+    body = text.splitlines()[1:-1]
+    return [line.strip() for line in body if DEVICE_LINE.match(line) and BARE_GEOMETRY.search(line)]
 
 
 def net_names(module):
@@ -146,6 +156,8 @@ def main():
         if not has_devices(text):
             empty[kind] = empty.get(kind, 0) + 1
             continue
+        if bare_geometry(text):
+            sys.exit(f"netlist_ctrl: cell {name} ({kind}) sizes its devices without units: {bare_geometry(text)[0]}")
         if kind not in used:
             used.append(kind)
         if name.startswith("$"):

@@ -120,3 +120,12 @@ def test_garbled_design_fails(tmp_path):
                             env=ENVIRONMENT, capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     assert "cannot read module ctrl" in result.stderr
+
+
+def test_cell_sized_without_units_fails(tmp_path):
+    design = routed_design()
+    design["modules"]["ctrl"]["cells"]["ANTENNA_0"] = {"type": "sky130_fd_sc_hd__diode_2",
+                                                      "connections": {"DIODE": [4], **{pin: [12 if rail == "VDD" else 13] for pin, rail in RAILS.items()}}}
+    result, _ = run_netlister(tmp_path, design)
+    assert result.returncode != 0
+    assert "sizes its devices without units" in result.stderr
