@@ -66,37 +66,32 @@ current from a RESET_N driver held high is counted in the no-load current.
 ## Electrical characteristics
 
 Conditions are VIN 3.0 to 3.6 V, VDD 1.62 to 1.98 V and loads of 10 to 300 uA, unless a row says
-otherwise. Minimum and maximum are taken over the three corners tt (3.3 V, 1.8 V, 27 C), ss_cold
-(3.0 V, 1.62 V, -40 C, low MIM and poly) and ff_hot (3.6 V, 1.98 V, 125 C, high MIM and poly) and
-over every supply and load point that the row names; typical is tt. The Source column says where
-each figure comes from. "Rail" means the whole rail on transistors in ngspice, with the sense
-core extracted (capacitance only) and the other blocks as schematics, run by
-`signoff run signoff/kahlift.toml`; the bench is named after the slash. "Model" means the loop
-model in `kahlift/model.py`, fed by its block simulations in the same run.
+otherwise. Minimum and maximum are taken over the four corners tt (3.3 V, 1.8 V, 27 C), ss_cold
+(3.0 V, 1.62 V, -40 C, low MIM and poly), ff_hot (3.6 V, 1.98 V, 125 C, high MIM and poly) and
+ff_cold (3.6 V, 1.98 V, -40 C, low MIM and poly) and over every supply and load point that the row
+names; typical is tt. "Rail" means the whole rail on transistors in ngspice, with the sense core
+extracted (capacitance only), the control logic as its routed netlist and the other blocks as
+schematics, from one `.ci/run` on commit 354e5c8 (`signoff run signoff/kahlift.toml`); the bench
+is named after the slash. "Model" means the loop model in `kahlift/model.py`, fed by its block
+simulations in the same run.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Mean output | after settling | 4.962 | 4.967 to 5.017 | 5.017 | V | rail / regulation |
-| Ripple, peak to peak | after settling | 48 | 48 to 162 | 162 | mV | rail / regulation |
-| Load-step error | start-up at 10 uA, step to 300 uA and back | 19.0 | 19.0 | 70.0 | mV | rail / load_step |
-| Start-up to within 5.00 V +-100 mV | 300 uA, from reset release | 4.9 | 5.5 | 11.7 | us | rail / startup |
-| Efficiency | 300 uA, VIN 3.3 V, from VIN and VDD | 67.5 | 68.0 | 68.0 | % | rail / regulation |
-| No-load current | VIN 3.3 V, VIN and VDD together | | 23.9 | | uA | rail / regulation |
-| Static trip | nominal devices, mux off | 4966.9 | 4970.9 | 4972.4 | mV | rail / trip_static |
-| Trip sigma, untrimmed | 30 mismatch samples (seeds 1 to 30) | | 11.8 | | mV | rail / trip_static |
-| Trip sigma, untrimmed | 60 samples (seeds 1 to 60), extracted core | | 10.4 | | mV | model / yield |
-| Comparator offset, systematic | nominal devices | | -0.43 | | mV | model / yield |
-| Trip yield within nominal +-50 mV | 10^6 draws | | 99.9994 | | % | model / yield |
-| Trip yield within 5.00 V +-50 mV | 10^6 draws | | 96.4 | | % | model / yield |
-| Comparator noise, referred to VOUT | estimate from .noise, 1 kHz to 10 GHz, typical process | 0.45 | 0.61 | 1.39 | mV rms | model / model (VIN 3.0 to 3.6 V) |
-| Trip search against static trip | mode 01, tester sequence below | 0.53 | 0.76 | 0.76 | mV | rail / trip_search |
-| Mean output, modes 10 and 11 | 100 uA | 4.971 | 4.978, 4.984 | 4.992 | V | rail / test_modes |
-| Largest VOUT excursion after a mode change | 100 uA, walk 00, 10, 11, 00, 01, 00 | 53 | 62 | 139 | mV | rail / test_modes |
-| VOUT with IBIAS missing or late | VIN 3.6 V | 5.07 | 5.08 | 5.09 | V | rail / startup_bias |
-
-The load-step maximum of 70 mV at ff_hot comes from one burst of four pulses after the return to
-10 uA, which a coarse simulator step across a clock edge causes in the sampling flip-flop. The other
-corners give 19.0 and 38.2 mV.
+| Mean output | after settling | 4.961 | 4.965 to 4.992 | 4.992 | V | rail / regulation |
+| Ripple, peak to peak | after settling | 47.5 | 47.6 to 126.6 | 131.4 | mV | rail / regulation |
+| Ripple, gate driver switching at 250 kHz | 300 uA | 62.6 | 79.5 to 129.3 | 163.3 | mV | rail / switching |
+| Load-step error | start-up at 10 uA, step to 300 uA and back | 15.8 | 30.3 | 38.2 | mV | rail / load_step |
+| Start-up to within 5.00 V +-100 mV | 300 uA, from reset release | 3.3 | 5.6 | 10.3 | us | rail / startup |
+| Efficiency | 300 uA, VIN 3.3 V, from VIN and VDD | 67.9 | 68.5 | 69.0 | % | rail / regulation |
+| No-load current | VIN 3.3 V, VIN, VDD and RESET_N together | | 25.5 | | uA | rail / regulation |
+| Static trip | nominal devices, mux off | 4966.1 | | 4971.1 | mV | rail / trip_static |
+| Trip sigma, untrimmed | 30 mismatch samples (seeds 1 to 30) | | 10.42 | | mV | rail / trip_static |
+| Trip sigma, untrimmed | 300 samples, extracted core alone, one run outside CI | | 9.67 | | mV | sense core / make trip_sigma_300 |
+| Comparator offset, systematic | nominal devices, DC sweeps of the extracted core | | -1.85 | | mV | rail / yield |
+| Trip yield within nominal +-50 mV | 10^6 draws | | 99.99 | | % | model / yield |
+| Trip search against static trip | mode 01, tester sequence below | 0.45 | | 0.79 | mV | rail / trip_search |
+| Mean output, open TEST pins | 300 uA | 4.961 | | 4.984 | V | rail / open_pins |
+| VOUT with IBIAS missing or late | VIN 3.6 V | 5.03 | 5.05 | 5.08 | V | rail / startup_bias |
 
 The comparator noise is an estimate from ngspice's `.noise` at the trip, because ngspice has no
 periodic noise analysis and its devices are silent in transient. It is the PRE node's output noise
@@ -104,13 +99,8 @@ from 1 kHz to 10 GHz, referred to VOUT by the preamp's static gain. The divider'
 make 44 % of it. The trip yield extends a Gaussian fitted to 60 samples of the extracted core, so
 its tail is an extrapolation.
 
-The model's ripple at 300 uA, typical, lies above the transistors' at every supply:
-
-| VIN | Model ripple | Rail ripple | Difference | Model mean | Rail mean |
-|---|---|---|---|---|---|
-| 3.0 V | 91.1 mV | 80.4 mV | 13.2 % | 4.967 V | 4.967 V |
-| 3.3 V | 136.2 mV | 116.6 mV | 16.8 % | 4.979 V | 4.980 V |
-| 3.6 V | 173.6 mV | 162.1 mV | 7.1 % | 4.996 V | 4.986 V |
+The model's ripple at 300 uA, typical, lies within 9.3 % of the transistors' at VIN 3.0, 3.3 and
+3.6 V (model bench in the same run).
 
 ## Absolute maximum ratings
 
@@ -121,7 +111,7 @@ bench drove VIN above 3.6 V, VDD above 1.98 V or the temperature beyond -40 to 1
 |---|---|---|
 | VIN | 3.6 V | |
 | VDD | 1.98 V | |
-| Gate to any terminal, every g5v0d10v5 device | 5.5 V | 5.17 V (load_step, ff_hot) |
+| Gate to any terminal, every g5v0d10v5 device | 5.5 V | 5.09 V (test_modes, ff_hot) |
 | Junction, including wells and deep n-well to substrate | 10.5 V | 6.11 V (test_modes, ff_hot) |
 | VOUT forced in mode 01 | 4.87 to 5.07 V as searched | |
 
@@ -139,7 +129,7 @@ edges.
 
 | Item | Area |
 |---|---|
-| Drawn sense core (divider, comparator, bias and leaker) | 158.5 x 116.8 um, 18519 um^2 |
+| Drawn sense core (divider, comparator, bias and leaker) | 20221 um^2 |
 | Flying capacitors, 2 x 25 pF of cap_mim_m3_1 (10 plates of 50 x 50 um) | 25000 um^2 of plate |
 | Output capacitor, 2.0 nF of cap_mim_m3_1 (100 plates of 100 x 100 um) | 1.0 mm^2 of plate |
 
@@ -199,13 +189,11 @@ load at each supply. The model's ripple is steppy, because a burst holds a whole
 
 The logic synchronises ABOVE on the falling CLK edge, gates CLK with the kit's integrated clock
 gate while the sample is low, decodes the test mode and drives CMP from the sample through
-sky130_fd_sc_hd__buf_16. A self-checking bench closes the loop around a behavioural rail in
-SystemVerilog and checks every mode, every change of mode with the rail running and reset in every
-phase of the clock, with no failure, and the reset test leaves no output unknown on the RTL or on
-the gates. Through the stock OpenROAD flow with a 5 % derate it routes with no violation, with
-40.06 ns of setup and 0.63 ns of hold slack at the slow corner (ss, -40 C, 1.60 V) and 40.11 ns
-and 0.14 ns at the fast corner (ff, -40 C, 1.95 V).
-
-The CMP pin's 10 pF is twice the largest load that the kit characterises for buf_16, so CMP's
-edges are about 20 ns at the slow corner and the cell runs outside its characterised range. This
-is listed as open in `signoff/pending`. The tester reads CMP only after each 10 us dwell.
+sky130_fd_sc_hd__buf_8. CMP carries 1 pF (the route and the chip's output cell), and the tester
+reads it behind that output cell. A self-checking bench closes the loop around a behavioural rail
+in SystemVerilog and checks every mode, every change of mode with the rail running and reset in
+every phase of the clock, with no failure, and the reset test leaves no output unknown on the RTL
+or on the routed gates. Through the stock OpenROAD flow with a 5 % derate it routes with no
+violation, with 40.63 ns of setup and 0.585 ns of hold slack at the slow corner and 40.42 ns and
+0.106 ns at the fast corner. The routed block (138 transistors) is the netlist that the rail
+simulates.
