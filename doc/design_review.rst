@@ -289,8 +289,9 @@ core extracted and the other blocks as schematics.
      - Latency for a 6 mV step at the tap, rise and fall, 433 and 349 ns before, 153 and 167 ns
        after at tt; 135 and 114 ns at ff_cold. Ripple at 3.6 V, 300 uA: 127.2 mV at tt,
        123.4 mV at ff_hot and 125.0 mV at ff_cold (6 packets). Trip sigma over 30 samples
-       10.42 mV (was 11.80), 9.67 mV over 300 samples (``make trip_sigma_300``). The table of
-       every corner is in the closing CI run.
+       10.42 mV (was 11.80), 9.67 mV over 300 samples (``make trip_sigma_300``). In the CI run on
+       354e5c8 the ripple row's worst is 131.4 mV (ff_cold, 3.6 V, 300 uA) over all four
+       corners, and ``switching`` gives 163.3 mV there, under 200 mV but past the plan's 150 mV.
    * - R2
      - The precharge junction's card (pw2nd_11v0) steps its sidewall charge in forward bias under
        ngspice 45, so start-up stopped with "Timestep too small" at crossings outside the locked
@@ -312,7 +313,8 @@ core extracted and the other blocks as schematics.
        driver held high is counted in the supply current.
      - ``open_pins`` at tt with the pins behind 1 TOhm: normal mode reached (0 decoder errors),
        VOUT 4.981 V at 300 uA, test pins at 0.2 mV, and with RESET_N open too no GCLK pulse and
-       VOUT held at 2.71 V. The other corners are in the closing CI run.
+       VOUT held at 2.71 V. In the CI run on 354e5c8 every corner reaches normal mode with no
+       GCLK pulse while RESET_N is open, and the mean output is at least 4.961 V (ss_cold).
    * - R4
      - A note said that a coarse step across a CLK edge raced the sampling flip-flop and passed
        every other pulse, which a race cannot do by itself.
