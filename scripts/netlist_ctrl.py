@@ -60,10 +60,14 @@ def read_kit_cells(path):
     return cells
 
 
+def device_lines(text):
+    """Device lines of a kit subcircuit, between its header and .ends."""
+    return [line.strip() for line in text.splitlines()[1:-1] if DEVICE_LINE.match(line)]
+
+
 def has_devices(text):
-    """Whether a kit subcircuit holds any device line between its header and .ends."""
-    body = text.splitlines()[1:-1]
-    return any(DEVICE_LINE.match(line) for line in body)
+    """Whether a kit subcircuit holds any device line."""
+    return bool(device_lines(text))
 
 
 def bare_geometry(text):
@@ -71,8 +75,7 @@ def bare_geometry(text):
 
     The kit writes the antenna diode's area and perimeter so, and copied as they are they give
     a junction large enough to pin its net."""
-    body = text.splitlines()[1:-1]
-    return [line.strip() for line in body if DEVICE_LINE.match(line) and BARE_GEOMETRY.search(line)]
+    return [line for line in device_lines(text) if BARE_GEOMETRY.search(line)]
 
 
 def net_names(module):
@@ -156,8 +159,9 @@ def main():
         if not has_devices(text):
             empty[kind] = empty.get(kind, 0) + 1
             continue
-        if bare_geometry(text):
-            sys.exit(f"netlist_ctrl: cell {name} ({kind}) sizes its devices without units: {bare_geometry(text)[0]}")
+        unitless = bare_geometry(text)
+        if unitless:
+            sys.exit(f"netlist_ctrl: cell {name} ({kind}) sizes its devices without units: {unitless[0]}")
         if kind not in used:
             used.append(kind)
         if name.startswith("$"):
