@@ -1,6 +1,5 @@
 * Kahlift load step from 10 uA to 300 uA and back
-.param t_ramp=2u t_bias=1u ibias_level=2u t_release=8u
-.param t_up=56u t_down=72u t_stop=108u t_settle=36u t_settle_heavy=12u
+.param t_up=41u t_down=57u t_stop=93u t_settle=36u t_settle_heavy=12u
 
 * Settling windows
 * At ff_hot a light-load skip cycle lasts up to 17 us, so each light window holds
@@ -10,6 +9,7 @@
 .include benches/include/load.spice
 .include spice/kahlift.spice
 .include benches/include/rail.spice
+.include benches/include/settled.spice
 .include build/bench/stress_save.spice
 
 * test mode 00
@@ -20,7 +20,7 @@ vtest0 test0_source 0 0
 iref 0 load_ref pwl(0 10u {t_up} 10u {t_up+100n} 300u {t_down} 300u {t_down+100n} 10u)
 
 .save v(vout) v(vin) v(vdd) i(vvin) i(vvdd) i(vload) v(xdut.bota) v(xdut.botb)
-.tran 10n {t_stop} 0 10n
+.tran 50n {t_stop}
 
 .control
 set num_threads=1

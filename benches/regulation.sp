@@ -1,16 +1,16 @@
 * Kahlift regulation over whole skip cycles
-.param t_ramp=2u t_bias=1u ibias_level=2u t_release=8u
-.param t_measure=25u
+.param t_measure=5u
 
 * Run length
-* The no-load skip cycle runs about 30 us, so that row keeps 110 us for three
-* whole cycles. At 10 uA a cycle lasts under 9 us (ff_hot, 3.6 V), so 60 us
-* leaves at least three whole cycles after t_measure.
-.param t_stop={iload < 5u ? 110u : iload < 50u ? 60u : 45u}
+* At 300 uA the window holds 20 us of bursts. At 10 uA a skip cycle lasts under
+* 9 us (ff_hot, 3.6 V), so 35 us holds three whole cycles. With no load a cycle
+* runs about 30 us, and the first one after the settled start is left out.
+.param t_stop={iload < 5u ? 95u : iload < 50u ? 40u : 25u}
 
 .include benches/include/load.spice
 .include spice/kahlift.spice
 .include benches/include/rail.spice
+.include benches/include/settled.spice
 .include build/bench/stress_save.spice
 
 * test mode 00
@@ -21,7 +21,7 @@ vtest0 test0_source 0 0
 iref 0 load_ref {iload}
 
 .save v(vout) v(vin) v(vdd) i(vvin) i(vvdd) i(vload) i(vreset) v(reset_source) v(xdut.bota) v(xdut.botb)
-.tran 10n {t_stop} 0 10n
+.tran 50n {t_stop}
 
 .control
 set num_threads=1

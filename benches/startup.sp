@@ -1,6 +1,6 @@
 * Kahlift start-up from reset release at 300 uA
-.param t_ramp=2u t_bias=1u ibias_level=2u t_release=8u
-.param t_stop=30u
+.param t_ramp=2u t_bias=1u ibias_level=2u t_release=5u
+.param t_stop=27u
 
 .include benches/include/load.spice
 .include spice/kahlift.spice
@@ -18,7 +18,7 @@ iref 0 load_ref 300u
 * leaker stack nodes of the sense core, named alike in the extracted core
 .save v(xdut.xsense.kr1) v(xdut.xsense.kr2) v(xdut.xsense.ks1) v(xdut.xsense.ks2) v(xdut.xsense.ks3)
 
-.tran 10n {t_stop} 0 10n
+.tran 50n {t_stop}
 
 .control
 set num_threads=1

@@ -1,6 +1,8 @@
-* Kahlift start-up with the bias current missing or late
-.param t_ramp=2u t_bias=1u ibias_level=0 t_release=8u
-.param t_stop=60u
+* Kahlift start-up with the bias current late
+.param t_ramp=2u ibias_level=2u t_release=5u t_bias=35u t_stop=50u
+
+* The bias stays absent for 30 us after reset release, so the first part of the
+* run is the start-up with no bias at all and the rest the start-up once it arrives.
 
 .include benches/include/load.spice
 .include spice/kahlift.spice
@@ -14,21 +16,12 @@ vtest0 test0_source 0 0
 iref 0 load_ref 300u
 
 .save v(vout) v(vin) v(vdd) i(vvin) i(vvdd) i(vload) v(xdut.bota) v(xdut.botb)
-.tran 10n {t_stop} 0 10n
+.tran 50n {t_stop}
 
 .control
 set num_threads=1
 set filetype=binary
-
-* run with no bias current at all
 run
-write bias_absent.raw
-
-* run again with the bias arriving 30 us after reset release
-alterparam ibias_level=2u
-alterparam t_bias=38u
-reset
-run
-write bias_late.raw
+write rail.raw
 .endc
 .end

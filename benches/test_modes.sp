@@ -1,11 +1,11 @@
 * Kahlift test-mode walk at 100 uA
-.param t_ramp=2u t_bias=1u ibias_level=2u t_release=8u
-.param t_branch_a=24u t_branch_b=33u t_normal=42u t_trip=51u t_trip_end=57u t_stop=66u
+.param t_branch_a=9u t_branch_b=18u t_normal=27u t_trip=36u t_trip_end=42u t_stop=51u
 .param t_settle=6u force_level=5.0
 
 .include benches/include/load.spice
 .include spice/kahlift.spice
 .include benches/include/rail.spice
+.include benches/include/settled.spice
 .include build/bench/stress_save.spice
 
 * TEST walk 00, 10, 11, 00, 01, 00 with the rail running
@@ -25,13 +25,7 @@ iref 0 load_ref 100u
 
 .save v(vout) v(vin) v(vdd) i(vvin) i(vvdd) i(vload) v(xdut.bota) v(xdut.botb)
 
-* Damp the trapezoidal rule
-* A TEST change drops ENBH while PH1 is high, and plain trapezoidal steps ring
-* the nearly bare enable stack node of phase_gen (GUBM) to 5.8 V. The same stack
-* alone with 10 ps steps peaks at 2.5 V, and xmu=0.3 gives 3.3 V here. Gear also
-* removes the ring but stalls at ff_hot soon after reset release.
-.option xmu=0.3
-.tran 10n {t_stop} 0 10n
+.tran 50n {t_stop}
 
 .control
 set num_threads=1

@@ -10,6 +10,9 @@ HIGH_VOLTAGE_DEVICES = {
 }
 
 
+MIM_CAPACITORS = ("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2")
+
+
 def is_junction(model):
     """Kit diodes, drawn or parasitic, whose first two nodes are anode and cathode."""
     return model.startswith("sky130_fd_pr__") and "diode" in model
@@ -114,8 +117,9 @@ def read_hierarchy(files, search=()):
 
 
 def high_voltage_devices(files, search=()):
-    """List every g5v0d10v5 device as (path, kind, {d, g, s, b: flat node name}) and every kit
-    diode as (path, "d", {a, c: flat node name})."""
+    """List every g5v0d10v5 device as (path, kind, {d, g, s, b: flat node name}), every kit
+    diode as (path, "d", {a, c: flat node name}) and every MIM capacitor as (path, "c", {t, m})
+    with its top plate (c0) and its bottom plate (c1)."""
     subcircuits, top = read_hierarchy(files, search)
     devices = []
 
@@ -130,6 +134,10 @@ def high_voltage_devices(files, search=()):
                 if len(flat) != 2:
                     raise NetlistError(f"{prefix}{name}: a diode needs two nodes")
                 devices.append((prefix + name, "d", dict(zip("ac", flat))))
+            elif model in MIM_CAPACITORS:
+                if len(flat) != 2:
+                    raise NetlistError(f"{prefix}{name}: a MIM capacitor needs two nodes")
+                devices.append((prefix + name, "c", dict(zip("tm", flat))))
             elif model in subcircuits:
                 ports, body = subcircuits[model]
                 if len(ports) != len(flat):

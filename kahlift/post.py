@@ -9,7 +9,8 @@ import numpy as np
 
 from . import waveform
 from .rawfile import read_raw
-from .stress import run_stress, worst
+from .netlist import high_voltage_devices
+from .stress import capacitor_voltages, run_stress, worst
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
           "f": 1e-15}
@@ -17,6 +18,14 @@ CLOCK_PERIOD = 100e-9
 WINDOW = (4.90, 5.10)
 TARGET = 5.00
 STACK_NODES = ("xdut.xsense.kr1", "xdut.xsense.kr2", "xdut.xsense.ks1", "xdut.xsense.ks2", "xdut.xsense.ks3")
+TRIP = 1.2 * 29 / 7
+MIM_RATED_V = 5.0
+START_TOLERANCE = 5e-3
+SAMPLE_NODE = "xdut.xctrl.sample"
+CLOCK_TO_SAMPLE = 5e-9
+CLOCK_EDGE = 2e-9
+OPERATING_POINT_FAILURES = ("Transient op", "gmin stepping failed", "source stepping failed", "iteration limit",
+                            "No Convergence", "non-convergence", "Timestep too small")
 
 
 class PostError(ValueError):
@@ -51,6 +60,69 @@ def need(parameters, *names):
     if missing:
         raise PostError(f"deck parameters missing: {', '.join(missing)}")
     return [parameters[name] for name in names]
+
+
+def initial_conditions(deck, parameters):
+    """(node, volts) of every .ic entry of a deck; a value is a number or {parameter}."""
+    entries = []
+    with open(deck) as handle:
+        for line in handle:
+            if not line.lower().startswith(".ic "):
+                continue
+            for node, value in re.findall(r"v\(([^)]+)\)\s*=\s*(\S+)", line[4:], flags=re.IGNORECASE):
+                name = value.strip("{}").lower()
+                if value.startswith("{"):
+                    (volts,) = need(parameters, name)
+                else:
+                    volts = spice_number(value)
+                entries.append((node.lower(), volts))
+    return entries
+
+
+def check_settled_start(log_text, entries, waves):
+    """A settled run must start from a converged operating point, each .ic node where it was set and VOUT below
+    the trip; anything else raises.
+
+    A failed operating point silently becomes a transient one in ngspice and leaves latches unset."""
+    if "Initial Transient Solution" not in log_text:
+        raise PostError("the run printed no initial transient solution")
+    for failure in OPERATING_POINT_FAILURES:
+        if failure.lower() in log_text.lower():
+            raise PostError(f"the operating point did not converge cleanly: {failure!r} in the log")
+    if not any(node == "vout" for node, _ in entries):
+        raise PostError("a settled run must set VOUT with .ic")
+    for node, volts in entries:
+        key = f"v({node})"
+        if key not in waves:
+            raise PostError(f"{node} has an initial condition but was not saved")
+        start = float(waves[key][0])
+        if abs(start - volts) > START_TOLERANCE:
+            raise PostError(f"{node} began at {start:.4f} V, not at its initial condition {volts:.4f} V")
+    if waves["v(vout)"][0] >= TRIP:
+        raise PostError(f"VOUT began at {waves['v(vout)'][0]:.4f} V, not below the trip {TRIP:.4f} V")
+
+
+def sample_off_edge(waves, vlogic):
+    """Times at which the sampling flip-flop's output changes other than just after a falling CLK edge.
+
+    The flop samples on CLK falls, so its output may change only within CLOCK_TO_SAMPLE after one, or
+    while RESET_N holds it clear. A change up to CLOCK_EDGE ahead of the fall's mid-point is the
+    same fall taken in one time step. A change anywhere else is an integrator event (a time step across a
+    rising CLK edge that sees both of the flop's latches open), and no figure may come from that run."""
+    for node in ("clk", "reset_n", SAMPLE_NODE):
+        if f"v({node})" not in waves:
+            raise PostError(f"{node} was not saved")
+    time, half = waves["time"], vlogic / 2
+    falls = waveform.crossings(time, waves["v(clk)"], half, False)
+    sample = waves[f"v({SAMPLE_NODE})"]
+    changes = np.sort(np.concatenate((waveform.crossings(time, sample, half, True),
+                                      waveform.crossings(time, sample, half, False))))
+    held = np.interp(changes, time, waves["v(reset_n)"]) < half
+    if len(falls) == 0:
+        return changes[~held]
+    nearest = falls[np.abs(changes[:, None] - falls[None, :]).argmin(axis=1)] if len(changes) else changes
+    after_fall = changes - nearest
+    return changes[~held & ((after_fall < -CLOCK_EDGE) | (after_fall > CLOCK_TO_SAMPLE))]
 
 
 def load(folder, name):
@@ -155,13 +227,10 @@ def release_cycles(rising, release):
 
 def post_startup(folder, parameters):
     waves = load(folder, "rail.raw")
-    vdd, release = need(parameters, "vdd", "t_release")
-    bota_rise, _ = edges(waves, "xdut.bota", vdd / 2)
-    starts = release_cycles(bota_rise, release)
-    time, vout = waves["time"], waves["v(vout)"]
+    (release,) = need(parameters, "t_release")
     figures = {
-        "startup_us": 1e6 * waveform.settle_time(time, vout, starts, release, *WINDOW),
-        "precharge_v": float(np.interp(release, time, vout)),
+        "startup_us": 1e6 * startup_after(waves, parameters, release),
+        "precharge_v": float(np.interp(release, waves["time"], waves["v(vout)"])),
         "reset_vin_ma": 1e3 * reset_current(waves, release),
         "stack_over_vin_max_v": stack_over_vin(waves),
     }
@@ -169,10 +238,57 @@ def post_startup(folder, parameters):
 
 
 def post_startup_bias(folder, parameters):
-    runs = [load(folder, name) for name in ("bias_absent.raw", "bias_late.raw")]
-    figures = {f"vout_max_{label}_v": float(np.max(waves["v(vout)"])) for label, waves in zip(("absent", "late"), runs)}
+    """Highest VOUT while the bias is absent, and over the whole run once it arrives late."""
+    waves = load(folder, "rail.raw")
+    release, arrival = need(parameters, "t_release", "t_bias")
+    if arrival < release + 20e-6:
+        raise PostError("the bias must stay absent for at least 20 us after reset release")
+    time, vout = waves["time"], waves["v(vout)"]
+    if time[-1] <= arrival:
+        raise PostError("the run ends before the bias arrives")
+    figures = {
+        "vout_max_absent_v": float(np.max(vout[time <= arrival])),
+        "vout_max_late_v": float(np.max(vout[time > arrival])),
+    }
     figures["vout_max_v"] = max(figures.values())
-    return figures, runs
+    return figures, [waves]
+
+
+def startup_after(waves, parameters, release, end=None):
+    """Start-up time from a reset release, over the cycles that start before end."""
+    (vdd,) = need(parameters, "vdd")
+    rising, _ = edges(waves, "xdut.bota", vdd / 2)
+    if end is not None:
+        rising = rising[rising < end]
+    return waveform.settle_time(waves["time"], waves["v(vout)"], release_cycles(rising, release), release, *WINDOW)
+
+
+def absent_supply_levels(waves, parameters, label, begin, end):
+    """Mean levels of VOUT, the bottom plates, CMP and TAP while one supply is still absent."""
+    figures = {}
+    for node in ("vout", "xdut.bota", "xdut.botb", "cmp", "tap"):
+        name = node.split(".")[-1]
+        figures[f"{name}_{label}_v"] = waveform.interval_mean(waves["time"], waves[f"v({node})"], begin, end)
+    return figures
+
+
+def post_sequencing(folder, parameters):
+    """Start-up after each supply order and after a second reset, and the pins while a supply is absent."""
+    vdd_late = load(folder, "vdd_late.raw")
+    vin_late = load(folder, "vin_late.raw")
+    ramp, late, release, again, release_again = need(parameters, "t_ramp", "t_late", "t_release", "t_reset_again",
+                                                     "t_release_again")
+    if not (ramp < late and late + ramp < release < again < release_again < vdd_late["time"][-1]):
+        raise PostError("the sequencing steps are not in time order")
+    figures = {
+        "startup_vdd_late_us": 1e6 * startup_after(vdd_late, parameters, release, again),
+        "startup_again_us": 1e6 * startup_after(vdd_late, parameters, release_again),
+        "startup_vin_late_us": 1e6 * startup_after(vin_late, parameters, release),
+    }
+    figures["startup_us"] = max(figures.values())
+    figures.update(absent_supply_levels(vdd_late, parameters, "vdd_absent", ramp, late))
+    figures.update(absent_supply_levels(vin_late, parameters, "vin_absent", ramp, late))
+    return figures, [vdd_late, vin_late]
 
 
 WALK = (("00", "t_release"), ("10", "t_branch_a"), ("11", "t_branch_b"), ("00", "t_normal"),
@@ -237,7 +353,7 @@ def normal_mode_errors(waves, vlogic, begin, end):
 def post_open_pins(folder, parameters):
     tests_open = load(folder, "tests_open.raw")
     all_open = load(folder, "all_open.raw")
-    vlogic, ramp, release, t_measure = need(parameters, "vlogic", "t_ramp", "t_release", "t_measure")
+    vlogic, release, t_measure = need(parameters, "vlogic", "t_release", "t_measure")
     stop = tests_open["time"][-1]
     held_stop = all_open["time"][-1]
 
@@ -247,10 +363,9 @@ def post_open_pins(folder, parameters):
     for pin in ("test1", "test0"):
         figures[f"{pin}_open_v"] = float(np.max(tests_open[f"v({pin})"][tests_open["time"] >= release]))
 
-    # With RESET_N open too, the clock must stay masked
-    powered = all_open["time"] >= ramp
-    gclk = all_open["v(xdut.gclk)"][powered]
-    figures["reset_open_pulses"] = len(waveform.crossings(all_open["time"][powered], gclk, vlogic / 2, True))
+    # With RESET_N open too, the clock must stay masked from t = 0, the supply ramp included
+    figures["reset_open_pulses"] = len(waveform.crossings(all_open["time"], all_open["v(xdut.gclk)"], vlogic / 2,
+                                                          True))
     figures["reset_n_open_v"] = float(np.max(all_open["v(reset_n)"][all_open["time"] >= release]))
     figures["vout_held_v"] = waveform.interval_mean(all_open["time"], all_open["v(vout)"], held_stop - 1e-6, held_stop)
     return figures, [tests_open, all_open]
@@ -263,6 +378,7 @@ BENCHES = {
     "startup_bias": post_startup_bias,
     "test_modes": post_test_modes,
     "open_pins": post_open_pins,
+    "sequencing": post_sequencing,
 }
 
 
@@ -278,6 +394,17 @@ def main(argv=None):
     parameters = deck_parameters(deck)
     print(f"post: {arguments.bench} in {arguments.folder}", flush=True)
     figures, runs = BENCHES[arguments.bench](arguments.folder, parameters)
+    (vlogic,) = need(parameters, "vlogic")
+    for waves in runs:
+        events = sample_off_edge(waves, vlogic)
+        if len(events):
+            raise PostError(f"the sampling flip-flop changed away from a falling CLK edge at "
+                            f"{', '.join(f'{1e6 * when:.4f} us' for when in events)}")
+    print("post: the sampling flip-flop changed only after falling CLK edges")
+    if parameters.get("settled") == 1:
+        with open(os.path.join(arguments.folder, "run.log"), errors="replace") as handle:
+            check_settled_start(handle.read(), initial_conditions(deck, parameters), runs[0])
+        print("post: settled start, operating point converged and every .ic node began where it was set")
     stress = run_stress(deck, runs, [arguments.folder, os.getcwd()])
     vgate, gate_device, vjunction, junction_device = worst(stress)
     figures["vgate_max_v"] = vgate
@@ -287,6 +414,13 @@ def main(argv=None):
     figures["vgate_rail_max_v"] = rail_gate
     print(f"worst gate stress inside the rail on {rail_device}")
     figures["top_swing_max_v"] = max(top_swing(waves) for waves in runs)
+
+    # Report the MIM capacitors against the voltage up to which the kit states their model valid
+    capacitors = capacitor_voltages(high_voltage_devices(deck, [arguments.folder, os.getcwd()]), runs)
+    for (top, bottom), (volts, count) in sorted(capacitors.items()):
+        print(f"capacitor {top} to {bottom}, {count} plates: {volts:.3f} V, "
+              f"{1e3 * (volts - MIM_RATED_V):+.0f} mV against the model's {MIM_RATED_V} V")
+    figures["vcap_max_v"] = max(volts for volts, _ in capacitors.values())
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -27,6 +27,8 @@ def device_stress(devices, waves):
     length = len(waves["time"])
     result = {}
     for path, kind, terminals in devices:
+        if kind == "c":
+            continue
         volts = {terminal: _node(waves, node, length) for terminal, node in terminals.items()}
 
         # judge a diode by its reverse bias
@@ -70,3 +72,24 @@ def run_stress(deck, wave_sets, search=()):
     if not merged:
         raise StressError("no waveforms to judge")
     return merged
+
+
+def capacitor_voltages(devices, wave_sets):
+    """Largest voltage across each group of MIM capacitors that share their two plates' nodes, over every run.
+
+    Returns {(top node, bottom node): (volts, count of plates)}."""
+    groups = {}
+    for _, kind, terminals in devices:
+        if kind == "c":
+            pair = (terminals["t"], terminals["m"])
+            groups[pair] = groups.get(pair, 0) + 1
+    if not groups:
+        raise StressError("no MIM capacitor found")
+    result = {}
+    for pair, count in groups.items():
+        peak = 0.0
+        for waves in wave_sets:
+            length = len(waves["time"])
+            peak = max(peak, float(np.max(np.abs(_node(waves, pair[0], length) - _node(waves, pair[1], length)))))
+        result[pair] = (peak, count)
+    return result

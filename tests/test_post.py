@@ -211,3 +211,163 @@ def test_start_up_cycles_ignore_edges_before_release():
 def test_start_up_cycles_need_an_edge_after_release():
     with pytest.raises(MeasureError):
         post.release_cycles(np.array([0.96e-6]), 8e-6)
+
+
+# Settled starts
+
+GOOD_LOG = "Using KLU as Direct Linear Solver\n\nInitial Transient Solution\n--------------------------\n"
+
+
+def settled_waves(vout=4.93, topa=3.3, topb=4.93):
+    time = np.linspace(0, 1e-6, 11)
+    return {"time": time, "v(vout)": np.full_like(time, vout), "v(xdut.xpump.topa)": np.full_like(time, topa),
+            "v(xdut.xpump.topb)": np.full_like(time, topb)}
+
+
+def test_initial_conditions_read_numbers_and_parameters(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text("* t\n.param vout_start=4.93\n.ic v(vout)={vout_start} v(xdut.xpump.topa)={vdd} V(x.n)=1.5m\n")
+    entries = post.initial_conditions(deck, {"vout_start": 4.93, "vdd": 3.3})
+    assert entries == [("vout", pytest.approx(4.93)), ("xdut.xpump.topa", pytest.approx(3.3)),
+                       ("x.n", pytest.approx(1.5e-3))]
+    with pytest.raises(PostError):
+        post.initial_conditions(deck, {"vout_start": 4.93})
+
+
+ENTRIES = [("vout", 4.93), ("xdut.xpump.topa", 3.3), ("xdut.xpump.topb", 4.93)]
+
+
+def test_settled_start_passes_a_clean_start():
+    post.check_settled_start(GOOD_LOG, ENTRIES, settled_waves())
+
+
+@pytest.mark.parametrize("log", [
+    "Using KLU\n",
+    GOOD_LOG + "Note: Transient op started\nNote: Transient op finished successfully\n",
+    "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n" + GOOD_LOG,
+])
+def test_settled_start_rejects_an_unconverged_operating_point(log):
+    with pytest.raises(PostError):
+        post.check_settled_start(log, ENTRIES, settled_waves())
+
+
+@pytest.mark.parametrize("waves", [settled_waves(topa=3.25), settled_waves(vout=4.94), settled_waves(topb=4.90)])
+def test_settled_start_rejects_a_node_away_from_its_setting(waves):
+    with pytest.raises(PostError):
+        post.check_settled_start(GOOD_LOG, ENTRIES, waves)
+
+
+def test_settled_start_must_begin_below_the_trip():
+    entries = [("vout", 4.98), ("xdut.xpump.topa", 3.3), ("xdut.xpump.topb", 4.93)]
+    with pytest.raises(PostError):
+        post.check_settled_start(GOOD_LOG, entries, settled_waves(vout=4.98))
+    with pytest.raises(PostError):
+        post.check_settled_start(GOOD_LOG, ENTRIES[1:], settled_waves())
+
+
+def test_settled_start_needs_every_node_saved():
+    waves = settled_waves()
+    del waves["v(xdut.xpump.topb)"]
+    with pytest.raises(PostError):
+        post.check_settled_start(GOOD_LOG, ENTRIES, waves)
+
+
+# Late bias
+
+def bias_waves(before, after, arrival=35e-6):
+    time = np.linspace(0, 50e-6, 5001)
+    vout = np.where(time <= arrival, before, after)
+    return {"time": time, "v(vout)": vout}
+
+
+@pytest.mark.parametrize("before, after", [(2.8, 5.04), (5.3, 4.9)])
+def test_bias_figures_split_at_the_arrival(tmp_path, before, after):
+    write_raw(tmp_path / "rail.raw", bias_waves(before, after))
+    figures, _ = post.post_startup_bias(str(tmp_path), {"t_release": 5e-6, "t_bias": 35e-6})
+    assert figures["vout_max_absent_v"] == pytest.approx(before)
+    assert figures["vout_max_late_v"] == pytest.approx(after)
+    assert figures["vout_max_v"] == pytest.approx(max(before, after))
+
+
+def test_bias_must_stay_absent_long_enough(tmp_path):
+    write_raw(tmp_path / "rail.raw", bias_waves(2.8, 5.0))
+    with pytest.raises(PostError):
+        post.post_startup_bias(str(tmp_path), {"t_release": 5e-6, "t_bias": 15e-6})
+    with pytest.raises(PostError):
+        post.post_startup_bias(str(tmp_path), {"t_release": 5e-6, "t_bias": 60e-6})
+
+
+# Sampling flip-flop
+
+def flop_waves(changes, reset_until=0.0, vlogic=1.8):
+    """A 10 MHz clock rising at 50 ns past each 100 ns, and a sample that toggles at the given times."""
+    time = np.arange(0, 2e-6, 0.1e-9)
+    clock = np.where((time % 100e-9) >= 50e-9, vlogic, 0.0)
+    sample = np.zeros_like(time)
+    for when in changes:
+        sample = np.where(time >= when, vlogic - sample, sample)
+    reset = np.where(time < reset_until, 0.0, vlogic)
+    return {"time": time, "v(clk)": clock, "v(reset_n)": reset, "v(xdut.xctrl.sample)": sample}
+
+
+def test_sample_changes_after_falling_edges_pass():
+    # CLK falls at each 100 ns; the sample follows 1 ns later
+    assert len(post.sample_off_edge(flop_waves([301e-9, 801e-9, 1201e-9]), 1.8)) == 0
+
+
+def test_sample_change_at_a_rising_edge_is_found():
+    events = post.sample_off_edge(flop_waves([301e-9, 650.5e-9, 1201e-9]), 1.8)
+    assert events == pytest.approx([650.5e-9], abs=0.2e-9)
+
+
+def test_sample_change_long_after_a_fall_is_found():
+    events = post.sample_off_edge(flop_waves([310e-9]), 1.8)
+    assert events == pytest.approx([310e-9], abs=0.2e-9)
+
+
+def test_sample_change_in_reset_is_allowed():
+    assert len(post.sample_off_edge(flop_waves([250.5e-9], reset_until=400e-9), 1.8)) == 0
+    assert len(post.sample_off_edge(flop_waves([450.5e-9], reset_until=400e-9), 1.8)) == 1
+
+
+def test_sample_check_needs_its_nodes():
+    waves = flop_waves([301e-9])
+    del waves["v(reset_n)"]
+    with pytest.raises(PostError):
+        post.sample_off_edge(waves, 1.8)
+
+
+# Start-up after a second reset
+
+def restart_waves():
+    """Pumping from 2 us, in the window from 8 us; reset again at 20 us drops VOUT to 4.7 V, back by 24 us."""
+    pulses = [2e-6 + k * PERIOD for k in range(60)] + [9e-6 + k * 1e-6 for k in range(11)]
+    pulses += [22e-6 + k * PERIOD for k in range(30)] + [26e-6 + k * 1e-6 for k in range(4)]
+    time, bota, botb = plate_waves(sorted(pulses), 30e-6)
+    vout = np.interp(time, [0, 2e-6, 8e-6, 20e-6, 22e-6, 24e-6, 30e-6], [3.0, 3.0, 5.0, 5.0, 4.7, 5.0, 5.0])
+    return {"time": time, "v(vout)": vout, "v(xdut.bota)": bota, "v(xdut.botb)": botb}
+
+
+def test_start_up_after_each_release():
+    waves, parameters = restart_waves(), {"vdd": 3.3}
+    # VOUT's cycle mean reaches 4.90 V about 7.7 us after the 2 us release
+    assert post.startup_after(waves, parameters, 2e-6, 20e-6) == pytest.approx(5.7e-6, abs=0.15e-6)
+    # from 4.7 V at 22 us, 4.90 V is reached after 1.33 us
+    assert post.startup_after(waves, parameters, 22e-6) == pytest.approx(1.3e-6, abs=0.15e-6)
+
+
+def test_start_up_before_a_second_reset_needs_its_end():
+    # without the end, the dip after 20 us is taken as the first start-up's last cycles
+    assert post.startup_after(restart_waves(), {"vdd": 3.3}, 2e-6) > 19e-6
+
+
+def test_sample_change_inside_the_falling_edge_step_passes():
+    # a step across the fall puts the sample's crossing 0.3 ns ahead of the clock's
+    assert len(post.sample_off_edge(flop_waves([299.7e-9]), 1.8)) == 0
+    assert len(post.sample_off_edge(flop_waves([297e-9]), 1.8)) == 1
+
+
+def test_sample_change_without_a_clock_is_found():
+    waves = flop_waves([301e-9])
+    waves["v(clk)"] = np.zeros_like(waves["time"])
+    assert len(post.sample_off_edge(waves, 1.8)) == 1

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from kahlift.netlist import NetlistError, high_voltage_devices, save_list
-from kahlift.stress import StressError, device_stress, worst
+from kahlift.stress import StressError, capacitor_voltages, device_stress, worst
 
 NETLIST = """* two-level test netlist
 .subckt inner A B VSS
@@ -141,3 +141,33 @@ def test_diode_with_three_nodes_fails(tmp_path):
     top = write(tmp_path, "* deck\nxpre well out 0 sky130_fd_pr__diode_pw2nd_11v0 area=10\n")
     with pytest.raises(NetlistError):
         high_voltage_devices(top)
+
+
+CAPACITORS = """* plates
+.subckt plates TOP BOT VSS
+xc1 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xc2 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xo TOP VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+.ends plates
+"""
+
+
+def test_capacitor_voltages_group_plates_and_take_the_worst_run(tmp_path):
+    top = write(tmp_path, CAPACITORS + "xdut t b 0 plates\n")
+    devices = high_voltage_devices(top)
+    assert sorted(kind for _, kind, _ in devices) == ["c", "c", "c"]
+    time = np.linspace(0, 1, 5)
+    first = {"time": time, "v(t)": np.array([5.1, 5.0, 4.9, 5.0, 5.0]), "v(b)": np.array([0, 3.3, 0, 3.3, 0.0])}
+    second = {"time": time, "v(t)": np.full(5, 5.2), "v(b)": np.full(5, 6.0)}
+    result = capacitor_voltages(devices, [first, second])
+    assert result[("t", "b")] == (pytest.approx(5.1), 2)
+    assert result[("t", "0")] == (pytest.approx(5.2), 1)
+
+
+def test_capacitor_voltages_need_their_nodes_and_a_capacitor(tmp_path):
+    top = write(tmp_path, CAPACITORS + "xdut t b 0 plates\n")
+    time = np.linspace(0, 1, 5)
+    with pytest.raises(StressError):
+        capacitor_voltages(high_voltage_devices(top), [{"time": time, "v(t)": np.zeros(5)}])
+    with pytest.raises(StressError):
+        capacitor_voltages(high_voltage_devices(write(tmp_path, NETLIST + "xdut a b 0 outer\n")), [{"time": time}])

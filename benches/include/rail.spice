@@ -1,26 +1,35 @@
 * Kahlift rail on its bench pins
 
+* Damp the trapezoidal rule in every rail run
+* Plain trapezoidal steps ring a stack node left bare by an edge (a series-PMOS
+* midpoint of phase_gen rang to -2.72 V in one 0.77 ns step), which shows a gate
+* stress the circuit does not have. Gear stalls the rail at ff_hot. KLU is
+* about 11 % faster than SPARSE here and breaks only .noise, which no rail run uses.
+.option xmu=0.3 klu
+
 * supplies through their source impedance
-vvin vin_source 0 pwl(0 0 {t_ramp} {vdd})
+* A settled run starts every supply, the reference and the bias at their levels.
+vvin vin_source 0 pulse({settled*vdd} {vdd} {t_vin_delay} {t_ramp} 1u 1 2)
 rvin vin_source vin 0.5
-vvdd vdd_source 0 pwl(0 0 {t_ramp} {vlogic})
+vvdd vdd_source 0 pulse({settled*vlogic} {vlogic} {t_vdd_delay} {t_ramp} 1u 1 2)
 rvdd vdd_source vdd 0.5
 
-* clock from the tester, started after the supply ramp
-vclk clk_source 0 pulse(0 {vlogic} {t_ramp} 1n 1n 49n 100n)
+* clock from the tester, by default started after the supply ramp
+vclk clk_source 0 pulse(0 {vlogic} {t_clock} 1n 1n 49n 100n)
 rclk clk_source clk 50
 cclk clk 0 2p
 
 * reference and bias pins
-vvref vref_source 0 pwl(0 0 {t_ramp} 1.2)
+vvref vref_source 0 pwl(0 {settled*1.2} {t_ramp} 1.2)
 rvref vref_source vref 1k
 cvref vref 0 2p
-ibias 0 ibias pwl(0 0 {t_bias} 0 {t_bias+0.1u} {ibias_level})
+ibias 0 ibias pwl(0 {settled*ibias_level} {t_bias} {settled*ibias_level} {t_bias+0.1u} {ibias_level})
 rbias ibias 0 10meg
 cbias ibias 0 2p
 
-* reset
-vreset reset_source 0 pwl(0 0 {t_release} 0 {t_release+1n} {vlogic})
+* reset, and by default no second reset inside the run
+vreset reset_source 0 pwl(0 0 {t_release} 0 {t_release+1n} {vlogic} {t_reset_again} {vlogic}
++ {t_reset_again+1n} 0 {t_release_again} 0 {t_release_again+1n} {vlogic})
 rreset reset_source reset_n {r_reset_pin}
 
 * test mode pins, driven from test1_source and test0_source by each bench
@@ -38,10 +47,14 @@ ccmp cmp 0 1p
 
 xdut vin vdd 0 vout clk vref ibias reset_n test1 test0 tap cmp kahlift
 
+* clock, reset and the sample, for the post script's flip-flop check
+.save v(clk) v(reset_n) v(xdut.xctrl.sample)
+
 * load: gate driver, current sink from iref
 * The driver's input stays low unless a bench sets drive_high, so the switch gate
 * sits at VOUT. The switching bench toggles it at 250 kHz.
 vload vout load 0
 vdrive drive 0 pulse(0 {drive_high} {t_drive} 20n 20n 1.98u 4u)
 xload load 0 drive load_ref rail_load
-.param drive_high=0 t_drive=0
+.param drive_high=0 t_drive=0 settled=0 t_clock=2u
+.param t_vin_delay=0 t_vdd_delay=0 t_reset_again=1 t_release_again=2
