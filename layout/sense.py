@@ -31,27 +31,38 @@ HVNTM = (125, 20)
 RPM = (86, 20)
 BOUNDARY = (235, 4)
 
+# Fill blockage, with the numbers of the kit's Magic technology (FILLOBSFOM, FILLOBSPOLY,
+# FILLOBSM1 to FILLOBSM4), which its KLayout layer properties and LVS deck repeat. Met2
+# and met4 do not use datatype 24.
+FILL_BLOCK_UNDER = ((22, 24), (33, 24), (62, 24), (105, 52))
+FILL_BLOCK_OVER = ((107, 24), (112, 4))
+
+# Magic extracts the blockage as metal that belongs to no net, so blockage under a wire
+# takes that wire's capacitance out of the netlist. The lower layers keep this far from
+# every wire, which is still too narrow for the kit's finest met1 and met2 fill.
+FILL_CLEARANCE = 0.8
+
 # Routing
 TRACK = 0.6
 TRACK_WIDTH = 0.3
 STUB = 0.26
-SPINE_PITCH = 0.8
 SPINE_WIDTH = 0.4
 
-# Nets carried on the met3 spine, in column order from the divider towards the groups
-SPINE = ["VOUT", "VSS", "OUT", "VIN", "IBIAS", "KG", "PBIAS", "T2", "NB", "TAIL", "TAPI", "VREF",
-         "STAGE", "DIODE", "PRE"]
-
-# High-impedance comparator nets, the bias and the full-swing output. Their tracks and
-# spine columns keep a free pitch on each side, because coupling to neighbours would
-# slow the loop or kick the bias at each decision. OUT's column runs between VSS and VIN.
-QUIET = ("TAIL", "TAPI", "VREF", "DIODE", "PRE", "STAGE", "PBIAS", "OUT")
+# Met3 spine columns between the divider and the groups, as offsets from the first.
+# The quiet nets (TAIL, TAPI, VREF, STAGE, DIODE, PRE, PBIAS and OUT) keep a free pitch
+# on each side, and OUT runs between the VSS and VIN columns.
+COLUMNS = {
+    "VOUT": 0.0, "VSS": 0.8, "OUT": 2.4, "VIN": 4.0, "IBIAS": 4.8, "KG": 5.6, "PBIAS": 7.2,
+    "T2": 8.8, "NB": 9.6, "TAIL": 11.2, "TAPI": 12.8, "VREF": 14.4, "STAGE": 16.0,
+    "DIODE": 17.6, "PRE": 19.2,
+}
 
 # Supplies leave on met4 straps along the bottom edge, signals on met3 at the top edge
 SUPPLIES = ("VOUT", "VIN", "VSS")
 SIGNALS = ("TAPI", "VREF", "IBIAS", "OUT")
 
-# Divider: units above the tap, and the row positions of the seven below it
+# Divider: 29 res_high_po units of w = 1, l = 103.5, each about 0.35 % mismatch in the
+# kit's model. Units above the tap, then the row positions of the seven below it.
 UPPER_UNITS = 22
 LOWER_POSITIONS = (3, 7, 11, 15, 19, 23, 27)
 UNIT_LENGTH = 103.5
@@ -77,6 +88,28 @@ def box(layer, x0, y0, x1, y1):
 
 def label(layer, text, x, y):
     cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=layer[1]))
+
+
+def fill_block(x0, y0, x1, y1):
+    """Block fill over a rectangle on diff, poly and met1 to met4.
+
+    Magic also reads diff and poly blockage as an obstruction on its active plane, which
+    replaces any poly or diffusion under it, so these leave out the drawn diff, tap and poly."""
+    area = gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)))
+    for layer in FILL_BLOCK_OVER:
+        box(layer, x0, y0, x1, y1)
+
+    # Leave the clearance around the wires, and the devices out of diff and poly. Slivers
+    # under 1 um^2 are dropped, as Magic holds them to the metal's minimum area.
+    def drawn(*layers):
+        return [polygon for layer in layers for polygon in cell.get_polygons(layer=layer[0], datatype=layer[1])]
+
+    wires = gdstk.offset(drawn(LI, MET1, MET2, MET3, MET4), FILL_CLEARANCE)
+    devices = drawn(DIFF, TAP, POLY)
+    for layer in FILL_BLOCK_UNDER:
+        cut = wires + devices if layer in ((22, 24), (33, 24)) else wires
+        pieces = gdstk.boolean(area, cut, "not", layer=layer[0], datatype=layer[1])
+        cell.add(*[piece for piece in pieces if piece.area() >= 1.0])
 
 
 def cut_line(layer, size, pitch, low, high, across, vertical=False):
@@ -158,12 +191,6 @@ class Device:
     def gate_x(self):
         return self.x + 0.29 + self.l / 2 + self.gate_shift
 
-    def terminals(self):
-        ends = [(self.x + 0.145, self.left)]
-        if self.tie != "drain":
-            ends.append((self.x + self.l + 0.435, self.right))
-        return ends
-
     def draw(self, base, flipped):
         """Draw with the diffusion edge next to the gate contact at y = base.
 
@@ -219,48 +246,47 @@ class Device:
 
 
 class Channel:
-    """Horizontal met2 tracks, reached by met1 stubs from above and below."""
+    """Horizontal met2 tracks at a fixed pitch, reached by met1 stubs from above and below.
 
-    def __init__(self):
+    The tracks are listed from the bottom. None leaves a pitch free, and a tuple puts nets
+    whose spans stay apart on one track. A net with a spine column runs on to it."""
+
+    def __init__(self, tracks=()):
+        self.tracks = list(tracks)
         self.pins = []
-        self.tracks = {}
-        self.height = 0.2
 
-    def plan(self, spine_x):
-        """Give each net one track; spine nets run on to their spine column."""
+    @property
+    def height(self):
+        return 0.8 + TRACK * (len(self.tracks) - 1) if self.tracks else 0.2
+
+    def offset(self, net):
+        for index, entry in enumerate(self.tracks):
+            if net == entry or isinstance(entry, tuple) and net in entry:
+                return 0.4 + index * TRACK
+        raise SystemExit(f"{net} has a pin in a channel that lists no track for it")
+
+    def draw(self, bottom, spine_x, spine_ends):
         spans = {}
         for x, _, net, _ in self.pins:
             low, high = spans.get(net, (x, x))
             spans[net] = (min(low, x), max(high, x))
         for net, (low, high) in spans.items():
-            if net in SPINE:
+            if net in spine_x:
                 spans[net] = (min(low, spine_x[net]), max(high, spine_x[net]))
-        ends, quiet = [], []
-        for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
-            index = len(ends)
-            if net not in QUIET:
-                index = next((i for i, end in enumerate(ends) if end + 0.6 <= low and not quiet[i]), index)
-            if index == len(ends):
-                ends.append(high)
-                quiet.append(net in QUIET)
-            ends[index] = high
-            self.tracks[net] = (index, low, high)
 
-        # leave one free pitch beside every quiet track
-        self.offsets = []
-        y = 0.4
-        for index in range(len(ends)):
-            if index:
-                y += 2 * TRACK if quiet[index] or quiet[index - 1] else TRACK
-            self.offsets.append(y)
-        self.height = y + 0.4 if ends else 0.2
+        # refuse nets that share a track and meet
+        for entry in self.tracks:
+            if isinstance(entry, tuple):
+                drawn = sorted(spans[net] for net in entry if net in spans)
+                for (_, high), (low, _) in zip(drawn, drawn[1:]):
+                    if low - high < 0.6:
+                        raise SystemExit(f"nets on the track {entry} meet at x = {low:.3f}")
 
-    def draw(self, bottom, spine_x, spine_ends):
         # tracks
-        for net, (index, low, high) in self.tracks.items():
-            y = bottom + self.offsets[index]
+        for net, (low, high) in spans.items():
+            y = bottom + self.offset(net)
             box(MET2, low - 0.2, y - TRACK_WIDTH / 2, high + 0.2, y + TRACK_WIDTH / 2)
-            if net in SPINE:
+            if net in spine_x:
                 via_stack(spine_x[net], y, 2, 3)
                 spine_ends.setdefault(net, []).append(y)
             else:
@@ -269,7 +295,7 @@ class Channel:
         # stubs
         stubs = []
         for x, anchor, net, _ in self.pins:
-            y = bottom + self.offsets[self.tracks[net][0]]
+            y = bottom + self.offset(net)
             box(MET1, x - STUB / 2, anchor, x + STUB / 2, y)
             via_stack(x, y, 1, 2)
             stubs.append((x, min(anchor, y), max(anchor, y), net))
@@ -285,9 +311,10 @@ class Group:
     """Transistor rows inside one guard ring, listed from the bottom up as (devices, flipped).
 
     A flipped row has its gate contacts on top. One channel runs below each row and
-    one above the last, so two rows facing each other share the channel between them."""
+    one above the last, so two rows facing each other share the channel between them.
+    The channels' tracks are given from the bottom channel up."""
 
-    def __init__(self, rows, kind, ring_net, x0):
+    def __init__(self, rows, kind, ring_net, x0, channels):
         self.rows, self.kind, self.ring_net, self.x0 = rows, kind, ring_net, x0
         for devices, _ in rows:
             x = x0 + 0.67
@@ -297,21 +324,11 @@ class Group:
         self.right = max(d.x + d.width for devices, _ in rows for d in devices) + 0.67
         self.channels = [Channel() for _ in range(len(rows) + 1)]
 
-        # collect pins by x to plan the tracks before anything has a height
-        for index, (devices, flipped) in enumerate(rows):
-            gate_channel = self.channels[index + 1 if flipped else index]
-            diffusion_channel = self.channels[index if flipped else index + 1]
-            for device in devices:
-                if device.tie != "gate":
-                    gate_channel.pins.append((device.gate_x(), None, device.gate, None))
-                for x, net in device.terminals():
-                    if net not in STACK_NODES:
-                        diffusion_channel.pins.append((x, None, net, None))
-        self.channels[-1].pins.append((x0 + 0.145, None, ring_net, None))
-
-    def plan(self, spine_x):
-        for channel in self.channels:
-            channel.plan(spine_x)
+        # tracks, as listed for each channel
+        if len(channels) != len(self.channels):
+            raise SystemExit(f"{len(rows)} rows need {len(self.channels)} channels")
+        for channel, tracks in zip(self.channels, channels):
+            channel.tracks = list(tracks)
 
     def draw(self, bottom, spine_x, spine_ends):
         """Stack the channels, ring and rows from y = bottom and return the top edge."""
@@ -322,6 +339,7 @@ class Group:
         ring_bottom = y
         y += 0.67
         plates = {}
+        self.bases = []
         for index, (devices, flipped) in enumerate(self.rows):
             tallest = max(d.w for d in devices)
             beyond = 2.6 if any(d.left in STACK_NODES or d.right in STACK_NODES for d in devices) else 0.2
@@ -331,6 +349,7 @@ class Group:
             else:
                 base = y + 0.485
                 y = base + tallest + beyond
+            self.bases.append(base)
             for device in devices:
                 for x, anchor, net, side in device.draw(base, flipped):
                     if net in STACK_NODES:
@@ -345,13 +364,14 @@ class Group:
         channel_bottoms.append(ring_top + 0.3)
         top = ring_top + 0.3 + self.channels[-1].height
 
-        # stack node plates
+        # Put each stack node's plate beyond the last row that reaches it. A node folded
+        # between two facing rows reaches it from the other row across their channel.
         for net, pins in plates.items():
-            _, _, base, flipped, tallest = pins[0]
-            centre = sum(pin[0] for pin in pins) / len(pins)
+            _, _, base, flipped, tallest = pins[-1]
             sign = -1 if flipped else 1
             near = base + sign * (tallest + 0.5)
             far = near + sign * STACK_PLATE[1]
+            centre = sum(pin[0] for pin in pins) / len(pins)
             box(MET1, centre - STACK_PLATE[0] / 2, near, centre + STACK_PLATE[0] / 2, far)
             for x, anchor, *_ in pins:
                 box(MET1, x - STUB / 2, anchor, x + STUB / 2, near + sign * 0.1)
@@ -404,9 +424,15 @@ def divider(x0, y0):
             far = "TAPI" if upper == UPPER_UNITS else f"UP{upper}"
             ends.append((near, far) if upper % 2 else (far, near))
 
+    # Join the units' even nodes above the row and the odd ones below it. TAPI leaves on
+    # the top channel with a free pitch below it.
+    top_channel = Channel(["VSS", "VOUT", tuple(f"UP{n}" for n in range(2, 22, 2)),
+                           tuple(f"DN{n}" for n in range(2, 8, 2)), None, "TAPI"])
+    bottom_channel = Channel(["VOUT", ("UP1", "VSS"), tuple(f"UP{n}" for n in range(3, 22, 2)),
+                              tuple(f"DN{n}" for n in range(1, 6, 2))])
+
     # units, each with a 2.08 um head past its body for the 2 um contact slots
     head = 2.08
-    top_channel, bottom_channel = Channel(), Channel()
     first = x0 + 1.39
     for position, (top_net, bottom_net) in enumerate(ends):
         centre = first + position * UNIT_PITCH
@@ -447,26 +473,32 @@ def measure(group, spine_x):
 
 
 def build():
-    # divider on the left
+    print("drawing the divider")
     top_channel, bottom_channel, divider_ring = divider(0.0, 0.0)
 
-    # spine between the divider and the groups, with room beside the quiet columns
-    spine_x = {}
-    x = divider_ring[2] + 1.5
-    for index, net in enumerate(SPINE):
-        if index:
-            x += 2 * SPINE_PITCH if net in QUIET or SPINE[index - 1] in QUIET else SPINE_PITCH
-        spine_x[net] = x
-    spine_right = x + SPINE_WIDTH / 2
+    # spine between the divider and the groups
+    first_column = divider_ring[2] + 1.5
+    spine_x = {net: first_column + offset for net, offset in COLUMNS.items()}
+    spine_right = max(spine_x.values()) + SPINE_WIDTH / 2
     x0 = spine_right + 1.5
 
-    # leaker stacks, each device on its own diffusion, with STAGE on top next to the spine
+    # Fold the leaker: the reference stack in one row, the STAGE stack in two facing rows
+    # that meet at KS2, and the diode alone on top. Each stack keeps its devices in order
+    # along a row, and the fold ends of KS2 line up, so that diffusion can join them.
+    print("drawing the comparator groups")
     leaker = Group([
         ([Device("VIN", "VIN", "KR1", 0.42, 20, -5), Device("KR1", "VIN", "KR2", 0.42, 20, -5),
-          Device("KR2", "VIN", "KG", 0.42, 20, -5), Device("KG", "KG", "VSS", 0.42, 20, -5)], True),
-        ([Device("STAGE", "KG", "KS1", 0.42, 20, 5), Device("KS1", "KG", "KS2", 0.42, 20, 5),
-          Device("KS2", "KG", "KS3", 0.42, 20, 5), Device("KS3", "KG", "VSS", 0.42, 20, 5)], False),
-    ], "n", "VSS", x0)
+          Device("KR2", "VIN", "KG", 0.42, 20, -5)], True),
+        ([Device("STAGE", "KG", "KS1", 0.42, 20, 5), Device("KS1", "KG", "KS2", 0.42, 20, 5)], False),
+        ([Device("VSS", "KG", "KS3", 0.42, 20, 5), Device("KS3", "KG", "KS2", 0.42, 20, 5)], True),
+        ([Device("VSS", "KG", "KG", 0.42, 20, 5, "drain")], False),
+    ], "n", "VSS", x0, [
+        ["VIN", "KG"],
+        ["VIN", "KG"],
+        ["STAGE", None, "VSS"],
+        ["KG"],
+        ["VSS"],
+    ])
 
     # PMOS output inverter, then bias, tail and pull-up units in one row
     def vin_unit(gate, drain, tie=None):
@@ -477,7 +509,10 @@ def build():
           vin_unit("PBIAS", "TAIL"), vin_unit("PBIAS", "T2"), vin_unit("PBIAS", "PBIAS", "drain"),
           vin_unit("PBIAS", "T2"), vin_unit("PBIAS", "TAIL"), vin_unit("PBIAS", "TAIL"),
           vin_unit("VIN", "VIN", "gate")], False),
-    ], "p", "VIN", x0)
+    ], "p", "VIN", x0, [
+        ["PBIAS", None, "STAGE"],
+        ["OUT", None, "VIN", "T2", None, "TAIL"],
+    ])
 
     # second stage pair, in its own well on T2
     def t2_dummy():
@@ -485,9 +520,14 @@ def build():
 
     second = Group([
         ([t2_dummy(), Device("T2", "PRE", "STAGE", 4, 2), Device("T2", "DIODE", "NB", 4, 2), t2_dummy()], False),
-    ], "p", "T2", x0)
+    ], "p", "T2", x0, [
+        ["DIODE", None, "PRE"],
+        ["T2", "NB", None, "STAGE"],
+    ])
 
-    # gain limit, output inverter and bias mirror below, mirror load and output-stage unit in common centroid above
+    # Gain limit, output inverter and bias mirror below, mirror load and output-stage unit
+    # in common centroid above. OUT takes the lowest track between the rows, with VSS
+    # between it and PBIAS.
     def nmos_dummy(w, gate_shift):
         return Device("VSS", "VSS", "VSS", w, 8, gate_shift, "gate")
 
@@ -500,9 +540,13 @@ def build():
           Device("VSS", "DIODE", "PRE", 1.2, 8, -1.5), nmos_dummy(1.2, -1.5),
           Device("VSS", "DIODE", "PRE", 1.2, 8, -1.5), Device("VSS", "DIODE", "DIODE", 1.2, 8, -1.5, "drain"),
           nmos_dummy(1.2, -1.5)], False),
-    ], "n", "VSS", x0)
+    ], "n", "VSS", x0, [
+        ["VIN", "IBIAS", "NB", None, "STAGE"],
+        ["OUT", "VSS", "PBIAS", None, "STAGE", None, "DIODE", None, "PRE"],
+        ["VSS", None, "PRE"],
+    ])
 
-    # input pair, BAAB below ABBA, in its own well on TAIL
+    # input pair, BAAB below ABBA, in its own well on TAIL, with TAPI and VREF between the rows
     def a_unit(gate_shift):
         return Device("TAIL", "TAPI", "DIODE", 5.6, 4, gate_shift)
 
@@ -515,24 +559,15 @@ def build():
     pair = Group([
         ([tail_dummy(1), b_unit(1), a_unit(1), a_unit(1), b_unit(1), tail_dummy(1)], True),
         ([tail_dummy(-1), a_unit(-1), b_unit(-1), b_unit(-1), a_unit(-1), tail_dummy(-1)], False),
-    ], "p", "TAIL", x0)
-
-    # plan every channel against the spine
-    groups = [leaker, bias, second, mirror, pair]
-    channels = [top_channel, bottom_channel] + [channel for group in groups for channel in group.channels]
-    seen = {}
-    for channel in channels:
-        for net in {pin[2] for pin in channel.pins} - set(SPINE):
-            if net in seen:
-                raise SystemExit(f"{net} needs a spine column: it reaches more than one channel")
-            seen[net] = channel
-    for channel in (top_channel, bottom_channel):
-        channel.plan(spine_x)
-    for group in groups:
-        group.plan(spine_x)
+    ], "p", "TAIL", x0, [
+        ["TAIL", None, "DIODE", None, "PRE"],
+        ["TAPI", None, "VREF"],
+        ["TAIL", None, "DIODE", None, "PRE"],
+    ])
 
     # Stack the groups so that the pair and the MIM end just below the divider's top,
     # which keeps the tap's spine column short.
+    groups = [leaker, bias, second, mirror, pair]
     gap = 1.6
     mim_height = 9.8
     height = sum(measure(group, spine_x) for group in groups) + gap * len(groups) + mim_height
@@ -540,6 +575,16 @@ def build():
     spine_ends = {}
     for group in groups:
         y = group.draw(y, spine_x, spine_ends) + gap
+
+    # Join KS2 across the fold with a diffusion bar beside the two fold ends, so that the
+    # stack stays whole in diffusion alone. Magic grows its n+ thick-oxide implant from
+    # the bar, so the bar is 0.35 um wide for the implant's 0.7 um width.
+    fold = leaker.rows[1][0][-1]
+    right = fold.x + fold.width
+    low, high = leaker.bases[1], leaker.bases[2]
+    box(DIFF, right, low, right + 0.35, high)
+    box(NSDM, right - 0.125, low - 0.125, right + 0.475, high + 0.125)
+    box(HVNTM, right - 0.185, low - 0.185, right + 0.535, high + 0.185)
 
     # feed-forward MIM above the pair, 1.5 um clear of the spine
     left = spine_right + 1.5
@@ -573,6 +618,7 @@ def build():
     top_channel.draw(max(divider_ring[3], mim_top, y) + 0.6, spine_x, spine_ends)
 
     # spine, with every port and spine net labelled on it
+    print("drawing the spine and the ports")
     (left, bottom), (right, top) = cell.bounding_box()
     strap_top = bottom - 0.6
     strap_bottom = strap_top - 1.6 * len(SUPPLIES) + 0.6
@@ -602,6 +648,11 @@ def build():
     # thick-oxide marker over every transistor
     box(HVI, x0 - 0.93, min(g.bounds[1] for g in groups) - 0.6,
         max(g.bounds[2] for g in groups) + 0.6, max(g.bounds[3] for g in groups) + 0.6)
+
+    # block fill over the matched parts
+    fill_block(*divider_ring)
+    for group in (mirror, pair):
+        fill_block(*group.bounds)
 
     extent = cell.bounding_box()
     box(BOUNDARY, *extent[0], *extent[1])

@@ -86,7 +86,7 @@ XMNS STAGE NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.
 
 * Bias-loss leaker
 * The leaker pulls STAGE low when the bias is absent, so OUT reads above and the pump stays masked. Its gate comes from a diode fed from VIN through a long stack, so it runs without the bias and stays saturated, which keeps both its conductance and its channel capacitance off STAGE.
-* The inner stack nodes carry femtoamps and need about 1 fF each, or the transient spikes them far above VIN while the supply ramps. The layout gives each one its own diffusion and a metal strap instead of shared diffusion.
+* The inner stack nodes carry femtoamps and need about 1 fF each, or the transient spikes them far above VIN while the supply ramps. The layout gives each one its own diffusion and a metal strap instead of shared diffusion, and KS2 crosses the leaker's fold on a diffusion bar.
 XMKR1 VIN VIN KR1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 3 x 20 um sets the leaker reference
 XMKR2 KR1 VIN KR2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMKR3 KR2 VIN KG VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
