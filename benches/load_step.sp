@@ -26,6 +26,7 @@ iref 0 load_ref pwl(0 10u {t_up} 10u {t_up+100n} 300u {t_down} 300u {t_down+100n
 set num_threads=1
 set filetype=binary
 run
+rusage
 write rail.raw
 .endc
 .end

@@ -30,6 +30,7 @@ set filetype=binary
 
 * run with the test pins open and reset released
 run
+rusage
 write tests_open.raw
 
 * run again with RESET_N open too
@@ -37,6 +38,7 @@ alterparam r_reset_pin=1e12
 alterparam t_stop=13u
 reset
 run
+rusage
 write all_open.raw
 .endc
 .end

@@ -27,6 +27,7 @@ iref 0 load_ref {iload}
 set num_threads=1
 set filetype=binary
 run
+rusage
 write rail.raw
 .endc
 .end

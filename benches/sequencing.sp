@@ -1,6 +1,5 @@
 * Kahlift supply sequencing and a second reset
-.param t_ramp=2u t_bias=1u ibias_level=2u t_late=5u t_release=9u
-.param t_reset_again=25u t_release_again=27u t_stop=37u
+.param t_ramp=2u t_bias=1u ibias_level=2u t_late=5u t_release=9u t_stop=37u
 
 * Runs
 * First VDD comes up t_late after VIN, the rail starts, and reset is asserted
@@ -12,7 +11,7 @@
 .include benches/include/rail.spice
 .include build/bench/stress_save.spice
 
-.param t_vdd_delay=5u t_vin_delay=0 t_clock=7u
+.param t_vdd_delay=5u t_vin_delay=0 t_clock=7u t_reset_again=25u t_release_again=27u
 
 * test mode 00
 vtest1 test1_source 0 0
@@ -29,6 +28,7 @@ set filetype=binary
 
 * run with VDD late, then a second reset
 run
+rusage
 write vdd_late.raw
 
 * run again with VIN late and no second reset
@@ -39,6 +39,7 @@ alterparam t_release_again=2
 alterparam t_stop=31u
 reset
 run
+rusage
 write vin_late.raw
 .endc
 .end

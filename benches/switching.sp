@@ -25,6 +25,7 @@ iref 0 load_ref 300u
 set num_threads=1
 set filetype=binary
 run
+rusage
 write rail.raw
 .endc
 .end

@@ -31,6 +31,7 @@ iref 0 load_ref 100u
 set num_threads=1
 set filetype=binary
 run
+rusage
 write rail.raw
 .endc
 .end

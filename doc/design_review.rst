@@ -286,8 +286,9 @@ core extracted and the other blocks as schematics.
      - The comparator's output stage became a PMOS second stage that compares PRE with DIODE on a
        4 uA tail and drives an NMOS mirror (note comparator_second_stage). A project bench,
        ``switching``, runs the load's gate driver at 250 kHz beside 300 uA at 3.0 and 3.6 V.
-     - Latency for a 6 mV step at the tap, rise and fall, 433 and 349 ns before, 153 and 167 ns
-       after at tt; 135 and 114 ns at ff_cold. Ripple at 3.6 V, 300 uA: 127.2 mV at tt,
+     - Latency for a 6 mV step at VOUT (1.45 mV at the tap), rise and fall, 433 and 349 ns
+       before, 153 and 167 ns after at tt; 135 and 114 ns at ff_cold. For the budget's case, one
+       packet (25 mV at VOUT, 6 mV at the tap), 222 and 188 ns before, 83 and 104 ns after at tt. Ripple at 3.6 V, 300 uA: 127.2 mV at tt,
        123.4 mV at ff_hot and 125.0 mV at ff_cold (6 packets). Trip sigma over 30 samples
        10.42 mV (was 11.80), 9.67 mV over 300 samples (``make trip_sigma_300``). In the CI run on
        354e5c8 the ripple row's worst is 131.4 mV (ff_cold, 3.6 V, 300 uA) over all four

@@ -147,13 +147,18 @@ class Trace:
     pulses: list
 
 
-def simulate(parameters, load_a, stop_s, vout_start=None, seed=1, noise=True):
+def simulate(parameters, load_a, stop_s, vout_start=None, seed=1, noise=True, spread=False):
     """Run the loop from vout_start (the trip if None) for stop_s.
 
     Each clock cycle the sample taken on the previous falling edge decides whether the pulse
     passes. A passed pulse gives one packet after each GCLK edge, delayed by the plate drivers,
     and a packet raises VOUT by q / C. VOUT falls by (load + VOUT / divider) / C between packets.
-    The comparator follows VOUT plus its noise, which is drawn once a clock cycle."""
+    The comparator follows VOUT plus its noise, which is drawn once a clock cycle.
+
+    With spread set, VOUT and the comparator stand still for a draw uniform over one clock period
+    at the first pulse that each burst skips, while the clock runs on. No packet is due then and
+    the comparator reads above, so the only effect is that the next crossing of the trip falls at
+    a fresh phase of the clock. Such a run is for the ripple only, since the held steps bias the mean."""
     pump, sense, rail = parameters.pump, parameters.sense, parameters.rail
     random = np.random.default_rng(seed)
     period = 1 / CLOCK_HZ
@@ -167,6 +172,7 @@ def simulate(parameters, load_a, stop_s, vout_start=None, seed=1, noise=True):
     comparator = Comparator(sense, vout)
     sample = comparator.decision
     passed = False
+    hold = 0
     pulses = []
     record = np.empty(steps)
 
@@ -175,11 +181,20 @@ def simulate(parameters, load_a, stop_s, vout_start=None, seed=1, noise=True):
 
         # Decide the pulse on the rising edge
         if phase == 0:
+            ended = passed and sample
             passed = not sample
             if passed:
                 pulses.append(step * STEP_S)
             if noise:
                 offset = random.normal(0.0, sense.noise_v)
+            if spread and ended and comparator.decision:
+                hold = int(random.integers(per_period))
+
+        # Hold VOUT and the comparator while the clock slips
+        if hold:
+            hold -= 1
+            record[step] = vout
+            continue
 
         # Deliver the packets
         if passed and phase in (rise_step, fall_step):
@@ -218,6 +233,79 @@ def loop_figures(parameters, trace, begin, load_a):
         "efficiency_pct": 100 * mean * load_a / power_in,
         "pulse_share_pct": 100 * len(pulses) / (duration * CLOCK_HZ),
     }
+
+
+# Ripple over many skip cycles
+
+PILOT_S = 20e-6
+
+
+@dataclass
+class Spread:
+    """Each whole skip cycle's peak-to-peak VOUT, the pulses of its burst, and the phase of the
+    fall through the trip that started the burst, in clock periods after a sampling edge.
+    span_v is the peak to peak over all the cycles together."""
+
+    ripple_v: np.ndarray
+    pulses: np.ndarray
+    phase: np.ndarray
+    span_v: float
+
+
+def skip_bursts(trace, begin):
+    """The bursts after the start-up run that start at or after begin."""
+    groups = waveform.bursts(np.array(trace.pulses), 1 / CLOCK_HZ)[1:]
+    return [group for group in groups if group[0] >= begin]
+
+
+def cycle_spread(parameters, trace, begin):
+    """Ripple, burst length and crossing phase of every whole skip cycle after begin.
+
+    A cycle runs from one burst's first rising edge to the next one's, and its ripple is the peak
+    to peak of VOUT over that window, as the rail's ripple row takes it over its own."""
+    period = 1 / CLOCK_HZ
+    if not np.all(np.isfinite(trace.vout)):
+        raise waveform.MeasureError("VOUT is not finite")
+    groups = skip_bursts(trace, begin)
+    if len(groups) < 2:
+        raise waveform.MeasureError(f"fewer than two skip cycles after {begin:g} s")
+    starts = np.array([group[0] for group in groups])
+    bounds = np.searchsorted(trace.time, starts)
+
+    # Take each cycle's peak to peak
+    ripples = []
+    for first, last, low, high in zip(starts[:-1], starts[1:], bounds[:-1], bounds[1:]):
+        window = slice(max(low - 1, 0), high + 1)
+        ripples.append(waveform.interval_span(trace.time[window], trace.vout[window], first, last))
+
+    # Find the fall through the trip that started each burst
+    falls = waveform.crossings(trace.time, trace.vout, parameters.sense.trip_v, rising=False)
+    index = np.searchsorted(falls, starts[:-1]) - 1
+    if np.any(index < 0):
+        raise waveform.MeasureError("a burst started with no fall through the trip before it")
+    phase = (falls[index] - period / 2) % period / period
+
+    span = waveform.interval_span(trace.time, trace.vout, starts[0], starts[-1])
+    return Spread(np.array(ripples), np.array([len(group) for group in groups[:-1]]), phase, span)
+
+
+def ripple_spread(parameters, load_a, cycles, settle_s, seed=1):
+    """Every skip cycle of a run that holds at least cycles of them after settle_s, each started
+    at a fresh phase of the clock. The comparator runs without noise, as the transistors do."""
+
+    # Size the run from a short one
+    pilot = simulate(parameters, load_a, settle_s + PILOT_S, seed=seed, noise=False, spread=True)
+    found = len(skip_bursts(pilot, settle_s))
+    if found < 2:
+        raise waveform.MeasureError(f"the pilot run holds {found} skip cycles after {settle_s:g} s")
+    stop = settle_s + 1.25 * (cycles + 1) * PILOT_S / (found - 1)
+
+    # Run the long one
+    trace = simulate(parameters, load_a, stop, seed=seed, noise=False, spread=True)
+    spread = cycle_spread(parameters, trace, settle_s)
+    if len(spread.ripple_v) < cycles:
+        raise waveform.MeasureError(f"the run holds {len(spread.ripple_v)} skip cycles, not {cycles}")
+    return spread
 
 
 # Trip

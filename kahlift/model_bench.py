@@ -7,8 +7,9 @@ import sys
 
 import numpy as np
 
-from . import model
-from .post import deck_parameters, need, regulation_figures
+from . import model, waveform
+from .post import (PostError, check_settled_start, deck_parameters, initial_conditions, need, regulation_figures,
+                   sample_off_edge)
 from .rawfile import read_raw
 from .spicejobs import Job, JobError, compose, environment, read_body, run_all, wait
 
@@ -25,7 +26,12 @@ NOISE_BAND = (1e3, 10e9)
 SETTLE_S = 5e-6
 MEASURE_S = 20e-6
 SEED = 1
+SPREAD_VIN = 3.6
+SPREAD_CYCLES = 1000
+PHASE_BINS = 20
+QUANTILES = (0.5, 0.9, 0.99)
 RAIL_DECK = "benches/regulation.sp"
+SETTLED_INCLUDE = "benches/include/settled.spice"
 
 PUMP_FIGURES = ("out_low_a", "out_high_a", "pump_low_a", "pump_high_a", "phase_low_a", "phase_high_a",
                 "vdd_low_a", "vdd_high_a", "vout_low_v", "vout_high_v", "vin_low_v", "plate_rise_delay_s",
@@ -269,6 +275,29 @@ def model_loop(parameters):
     return model.loop_figures(parameters, trace, SETTLE_S, parameters.rail.load_a)
 
 
+def spread_figures(spread):
+    """Worst, quantiles and overall span of the skip cycles' ripple, in mV, and their count.
+
+    The crossings that start the bursts must fill every phase bin of the clock period, or the
+    worst may have missed the burst that runs one pulse longer."""
+    ripples = np.asarray(spread.ripple_v, dtype=float)
+    if len(ripples) < SPREAD_CYCLES:
+        raise JobError(f"{len(ripples)} skip cycles where {SPREAD_CYCLES} are needed")
+    if not np.all(np.isfinite(ripples)) or not math.isfinite(spread.span_v):
+        raise JobError("a skip cycle's ripple is not finite")
+    if len(spread.phase) != len(ripples) or len(spread.pulses) != len(ripples):
+        raise JobError("the skip cycles' phases, bursts and ripples differ in number")
+    counts, _ = np.histogram(spread.phase, bins=PHASE_BINS, range=(0.0, 1.0))
+    if np.count_nonzero(counts) < PHASE_BINS or counts.sum() != len(ripples):
+        raise JobError(f"the crossings fill {np.count_nonzero(counts)} of {PHASE_BINS} phase bins of the clock period")
+    figures = {"ripple_worst_mv": 1e3 * float(ripples.max())}
+    for share in QUANTILES:
+        figures[f"ripple_q{round(100 * share):02d}_mv"] = 1e3 * float(np.quantile(ripples, share))
+    figures["ripple_span_mv"] = 1e3 * spread.span_v
+    figures["skip_cycles"] = len(ripples)
+    return figures
+
+
 # Benches
 
 def mean_bench(header, netlist, folder, vlogic, root):
@@ -281,6 +310,51 @@ def mean_bench(header, netlist, folder, vlogic, root):
     print(f"ripple_mv = {figures['ripple_mv']:.6g}")
     print(f"efficiency_pct = {figures['efficiency_pct']:.6g}")
     return 0
+
+
+def spread_bench(header, netlist, folder, vlogic, root):
+    """The model's ripple over many skip cycles at 3.6 V, 300 uA, from block runs at the corner."""
+    results, _, _ = fit((SPREAD_VIN,), header, netlist, folder, vlogic, root)
+    parameters = results[SPREAD_VIN][0]
+    window = model_loop(parameters)
+
+    # Spread the crossings over the clock period
+    print(f"model at {SPREAD_VIN} V, {LOAD}: {SPREAD_CYCLES} skip cycles or more, each burst's trip crossing "
+          f"at a phase drawn with seed {SEED}", flush=True)
+    spread = model.ripple_spread(parameters, parameters.rail.load_a, SPREAD_CYCLES, SETTLE_S, seed=SEED)
+    figures = spread_figures(spread)
+
+    # Print the figures
+    lengths, counts = np.unique(spread.pulses, return_counts=True)
+    print("bursts: " + ", ".join(f"{count} of {length} pulses" for length, count in zip(lengths, counts)))
+    print(f"figures: cycle model on parameters from the block runs (pump schematic, sense core extracted), "
+          f"ripple_window_mv over whole skip cycles from {SETTLE_S * 1e6:g} to {(SETTLE_S + MEASURE_S) * 1e6:g} us "
+          f"without the spread")
+    print(f"ripple_window_mv = {window['ripple_mv']:.6g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def check_rail_run(job, waves, vlogic, root):
+    """Hold the model's rail runs to the rail benches' rules: a clean settled start, and a sampling
+    flip-flop that changes only after falling CLK edges.
+
+    The deck includes the settled start rather than holding it, so its parameters are read from there."""
+    parameters = deck_parameters(job.deck)
+    parameters.update(deck_parameters(os.path.join(root, SETTLED_INCLUDE)))
+    with open(os.path.join(root, SETTLED_INCLUDE)) as handle:
+        initial = [line for line in handle if line.lower().startswith(".ic ")]
+    with open(job.log, errors="replace") as handle:
+        log_text = handle.read()
+    try:
+        check_settled_start(log_text, initial_conditions(initial, parameters), waves)
+        events = sample_off_edge(waves, vlogic)
+    except PostError as error:
+        raise JobError(f"{job.name}: {error}") from error
+    if len(events):
+        raise JobError(f"{job.name}: the sampling flip-flop changed away from a falling CLK edge at "
+                       f"{', '.join(f'{1e6 * when:.4f} us' for when in events)}")
 
 
 def ripple_bench(header, netlist, folder, vlogic, root):
@@ -320,6 +394,7 @@ def ripple_bench(header, netlist, folder, vlogic, root):
         if not os.path.isfile(raw):
             raise JobError(f"{raw} was not written")
         waves = read_raw(raw)
+        check_rail_run(job, waves, vlogic, root)
         rail = regulation_figures(waves, {"vdd": vin}, t_measure, waves["time"][-1])
         figures = loops[vin]
         error = 100 * abs(figures["ripple_mv"] - rail["ripple_mv"]) / rail["ripple_mv"]
@@ -346,19 +421,23 @@ def ripple_bench(header, netlist, folder, vlogic, root):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Fit the loop model to block runs and compare it with the rail.")
-    parser.add_argument("--mean", action="store_true", help="only the model's mean output at the corner's supply")
+    only = parser.add_mutually_exclusive_group()
+    only.add_argument("--mean", action="store_true", help="only the model's mean output at the corner's supply")
+    only.add_argument("--spread", action="store_true",
+                      help=f"only the model's ripple over {SPREAD_CYCLES} skip cycles at {SPREAD_VIN} V, "
+                           "the trip crossing spread over the clock period")
     options = parser.parse_args(arguments)
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     folder = environment("SIGNOFF_DIR")
     vlogic = float(environment("SIGNOFF_VLOGIC"))
-    bench = mean_bench if options.mean else ripple_bench
+    bench = mean_bench if options.mean else spread_bench if options.spread else ripple_bench
     return bench(header, netlist, folder, vlogic, os.getcwd())
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (JobError, model.ParameterError) as error:
+    except (JobError, model.ParameterError, waveform.MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

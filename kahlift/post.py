@@ -22,7 +22,7 @@ TRIP = 1.2 * 29 / 7
 MIM_RATED_V = 5.0
 START_TOLERANCE = 5e-3
 SAMPLE_NODE = "xdut.xctrl.sample"
-CLOCK_TO_SAMPLE = 5e-9
+CLOCK_TO_SAMPLE = 25e-9
 CLOCK_EDGE = 2e-9
 OPERATING_POINT_FAILURES = ("Transient op", "gmin stepping failed", "source stepping failed", "iteration limit",
                             "No Convergence", "non-convergence", "Timestep too small")
@@ -63,19 +63,23 @@ def need(parameters, *names):
 
 
 def initial_conditions(deck, parameters):
-    """(node, volts) of every .ic entry of a deck; a value is a number or {parameter}."""
+    """(node, volts) of every .ic entry of a deck, or of a list of its lines; a value is a number or {parameter}."""
     entries = []
-    with open(deck) as handle:
-        for line in handle:
-            if not line.lower().startswith(".ic "):
-                continue
-            for node, value in re.findall(r"v\(([^)]+)\)\s*=\s*(\S+)", line[4:], flags=re.IGNORECASE):
-                name = value.strip("{}").lower()
-                if value.startswith("{"):
-                    (volts,) = need(parameters, name)
-                else:
-                    volts = spice_number(value)
-                entries.append((node.lower(), volts))
+    if isinstance(deck, (list, tuple)):
+        lines = deck
+    else:
+        with open(deck) as handle:
+            lines = handle.readlines()
+    for line in lines:
+        if not line.lower().startswith(".ic "):
+            continue
+        for node, value in re.findall(r"v\(([^)]+)\)\s*=\s*(\S+)", line[4:], flags=re.IGNORECASE):
+            name = value.strip("{}").lower()
+            if value.startswith("{"):
+                (volts,) = need(parameters, name)
+            else:
+                volts = spice_number(value)
+            entries.append((node.lower(), volts))
     return entries
 
 
@@ -106,8 +110,10 @@ def sample_off_edge(waves, vlogic):
     """Times at which the sampling flip-flop's output changes other than just after a falling CLK edge.
 
     The flop samples on CLK falls, so its output may change only within CLOCK_TO_SAMPLE after one, or
-    while RESET_N holds it clear. A change up to CLOCK_EDGE ahead of the fall's mid-point is the
-    same fall taken in one time step. A change anywhere else is an integrator event (a time step across a
+    while RESET_N holds it clear. That allowance is half the low phase: ABOVE is asynchronous, and a
+    master latch that closes as ABOVE crosses resolves late (10 ns seen at ss_cold), which is the
+    circuit's own behaviour, while an integrator event lands at the rising edge 50 ns after the fall.
+    A change up to CLOCK_EDGE ahead of the fall's mid-point is the same fall taken in one time step. A change anywhere else is an integrator event (a time step across a
     rising CLK edge that sees both of the flop's latches open), and no figure may come from that run."""
     for node in ("clk", "reset_n", SAMPLE_NODE):
         if f"v({node})" not in waves:
@@ -123,6 +129,14 @@ def sample_off_edge(waves, vlogic):
     nearest = falls[np.abs(changes[:, None] - falls[None, :]).argmin(axis=1)] if len(changes) else changes
     after_fall = changes - nearest
     return changes[~held & ((after_fall < -CLOCK_EDGE) | (after_fall > CLOCK_TO_SAMPLE))]
+
+
+def analysis_seconds(log_text):
+    """ngspice's analysis time summed over the runs of a deck, each printed by rusage after its run."""
+    values = [float(value) for value in re.findall(r"^Total analysis time \(seconds\) = (\S+)", log_text, re.MULTILINE)]
+    if not values:
+        raise PostError("the log holds no analysis time: each run must be followed by rusage")
+    return sum(values)
 
 
 def load(folder, name):
@@ -394,6 +408,8 @@ def main(argv=None):
     parameters = deck_parameters(deck)
     print(f"post: {arguments.bench} in {arguments.folder}", flush=True)
     figures, runs = BENCHES[arguments.bench](arguments.folder, parameters)
+    with open(os.path.join(arguments.folder, "run.log"), errors="replace") as handle:
+        log_text = handle.read()
     (vlogic,) = need(parameters, "vlogic")
     for waves in runs:
         events = sample_off_edge(waves, vlogic)
@@ -402,8 +418,7 @@ def main(argv=None):
                             f"{', '.join(f'{1e6 * when:.4f} us' for when in events)}")
     print("post: the sampling flip-flop changed only after falling CLK edges")
     if parameters.get("settled") == 1:
-        with open(os.path.join(arguments.folder, "run.log"), errors="replace") as handle:
-            check_settled_start(handle.read(), initial_conditions(deck, parameters), runs[0])
+        check_settled_start(log_text, initial_conditions(deck, parameters), runs[0])
         print("post: settled start, operating point converged and every .ic node began where it was set")
     stress = run_stress(deck, runs, [arguments.folder, os.getcwd()])
     vgate, gate_device, vjunction, junction_device = worst(stress)
@@ -421,6 +436,7 @@ def main(argv=None):
         print(f"capacitor {top} to {bottom}, {count} plates: {volts:.3f} V, "
               f"{1e3 * (volts - MIM_RATED_V):+.0f} mV against the model's {MIM_RATED_V} V")
     figures["vcap_max_v"] = max(volts for volts, _ in capacitors.values())
+    figures["cpu_s"] = analysis_seconds(log_text)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

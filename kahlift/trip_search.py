@@ -1,5 +1,6 @@
 """Tester's trip search in mode 01 against the static trip."""
 
+import math
 import os
 import subprocess
 import sys
@@ -16,6 +17,11 @@ T_TEST = 1e-6
 T_RELEASE = 2e-6
 FIRST_DWELL = 20e-6
 STEP_DWELL = 10e-6
+SWEEP_LOW = SEARCH_LOW - 0.05
+SWEEP_HIGH = SEARCH_HIGH + 0.05
+COARSE_STEP = 5e-3
+FINE_STEP = 0.2e-3
+FINE_MARGIN = 2 * COARSE_STEP
 
 
 class SearchError(JobError):
@@ -110,10 +116,39 @@ class Ngspice:
         self.process.wait(timeout=60)
 
 
+def fine_window(coarse, low=SWEEP_LOW, step=FINE_STEP, margin=FINE_MARGIN):
+    """Fine sweep around a coarse crossing, on the grid of a full sweep from low in steps of step."""
+    start = low + step * math.floor((coarse - margin - low) / step + 1e-9)
+    points = round(2 * margin / step)
+    return round(start, 9), round(start + points * step, 9)
+
+
+def crossing(spice, name, start, stop, step, level):
+    """Forced level at which ABOVE first rises through level on one DC sweep of vforce.
+
+    The measure is preset to -1 and must land inside the sweep, because a failed meas keeps the old value."""
+    value = spice.value(name, f"dc vforce {start:.7f} {stop:.7f} {step:.7g}", f"let {name} = -1",
+                        f"meas dc {name} when v(xdut.above)={level} rise=1")
+    if not start <= value <= stop:
+        raise SearchError(f"ABOVE does not rise between {start:.4f} and {stop:.4f} V")
+    return value
+
+
 def static_trip(spice, vlogic):
-    """Forced VOUT at which the comparator decision rises, mux off and reset held."""
-    return spice.value("static_v", f"dc vforce {SEARCH_LOW - 0.05} {SEARCH_HIGH + 0.05} 0.2m",
-                       f"meas dc static_v when v(xdut.above)={vlogic / 2} rise=1")
+    """Forced VOUT at which the comparator decision rises, mux off and reset held.
+
+    A coarse sweep finds the crossing and a fine one resolves it. Under the sign-off's HSPICE
+    compatibility every DC point is a fresh operating point, so the fine sweep starts two coarse
+    steps below the crossing and must find ABOVE low there."""
+    level = vlogic / 2
+    coarse = crossing(spice, "coarse_v", SWEEP_LOW, SWEEP_HIGH, COARSE_STEP, level)
+    start, stop = fine_window(coarse)
+    print(f"trip_search: coarse crossing {coarse:.4f} V, fine sweep {start:.4f} to {stop:.4f} V", flush=True)
+    trip = crossing(spice, "static_v", start, stop, FINE_STEP, level)
+    first = spice.value("first_above", "let first_above = v(xdut.above)[0]")
+    if not first < level:
+        raise SearchError(f"ABOVE is already high at {start:.4f} V, the start of the fine sweep")
+    return trip
 
 
 def search(spice, vlogic):

@@ -58,8 +58,12 @@ def test_efficiency_counts_the_logic_supply():
 def test_supply_current_counts_the_reset_driver():
     figures = post.regulation_figures(rail_waves(ireset=1e-6), {"vdd": 3.3}, 1e-6, 5e-6)
     assert figures["iq_ua"] == pytest.approx(1021.0, rel=1e-6)
-    # 5 V x 0.3 mA over 3.3 V x 1 mA + 1.8 V x 21 uA
-    assert figures["efficiency_pct"] == pytest.approx(100 * 1.5e-3 / (3.3e-3 + 37.8e-6), rel=1e-3)
+
+
+def test_input_power_counts_the_reset_driver():
+    # 100 uA from the 1.8 V reset driver adds 180 uW to the 3.3 mW and 36 uW of the supplies
+    figures = post.regulation_figures(rail_waves(ireset=100e-6), {"vdd": 3.3}, 1e-6, 5e-6)
+    assert figures["efficiency_pct"] == pytest.approx(100 * 1.5e-3 / (3.3e-3 + 36e-6 + 180e-6), rel=1e-6)
 
 
 def decoder_waves(en_a, en_b, mux_en, vlogic=1.8):
@@ -321,8 +325,13 @@ def test_sample_change_at_a_rising_edge_is_found():
 
 
 def test_sample_change_long_after_a_fall_is_found():
-    events = post.sample_off_edge(flop_waves([310e-9]), 1.8)
-    assert events == pytest.approx([310e-9], abs=0.2e-9)
+    events = post.sample_off_edge(flop_waves([330e-9]), 1.8)
+    assert events == pytest.approx([330e-9], abs=0.2e-9)
+
+
+def test_sample_resolving_late_after_a_fall_passes():
+    # a near-metastable master latch resolves 10 ns after the fall
+    assert len(post.sample_off_edge(flop_waves([310e-9, 1220e-9]), 1.8)) == 0
 
 
 def test_sample_change_in_reset_is_allowed():
@@ -371,3 +380,11 @@ def test_sample_change_without_a_clock_is_found():
     waves = flop_waves([301e-9])
     waves["v(clk)"] = np.zeros_like(waves["time"])
     assert len(post.sample_off_edge(waves, 1.8)) == 1
+
+
+def test_analysis_seconds_add_up_over_runs():
+    log = ("Total analysis time (seconds) = 70.5\nTotal elapsed time (seconds) = 71.5\n"
+           "Reset re-loads circuit\nTotal analysis time (seconds) = 12.25\nTotal elapsed time (seconds) = 84.0\n")
+    assert post.analysis_seconds(log) == pytest.approx(82.75)
+    with pytest.raises(PostError):
+        post.analysis_seconds("Total elapsed time (seconds) = 71.5\n")

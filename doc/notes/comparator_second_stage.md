@@ -14,7 +14,7 @@ The output stage is now a PMOS pair (w=4 l=2, 4 uA from two PBIAS units, in its 
 
 The latency bench (`benches/blocks/comparator_latency.sp`, the extracted core in place of the schematic) gives, in ns, rising and falling:
 
-| Corner | 6 mV step, before | 6 mV step, after | 25 mV step, before | 25 mV step, after |
+| Corner | 6 mV at VOUT (1.45 mV at the tap), before | after | 25 mV at VOUT, one packet (6 mV at the tap), before | after |
 |---|---|---|---|---|
 | tt | 433 / 349 | 153 / 167 | 222 / 188 | 83 / 104 |
 | ss_cold | 319 / 274 | 138 / 143 | 147 / 163 | 93 / 105 |

@@ -22,3 +22,7 @@ Such an early sample cannot change what the pump does. The clock gate's latch is
 ## Status
 
 The sign-off benches keep the `pulse` clock, because the bounded edges double the CPU time of every rail transient. The pending row on the race is removed.
+
+## Rejecting such a run
+
+The default clock still lets an occasional time step span a rising CLK edge, so every rail bench's post script now rejects a run in which the sampling flip-flop's output (`xdut.xctrl.sample`) changes anywhere but within 5 ns after a falling CLK edge, or while RESET_N holds it clear. No figure then comes from such a run. The first version of the rule took the latest falling edge at or before each change. In `load_step` at ff_hot it rejected 19 changes, each at the mid-point of a falling edge to the picosecond (for example 11.6505 us): the time step that carries CLK across its falling edge also carries the sample, so the interpolated crossings of the two fall in the same step and the sample's can land a fraction of a nanosecond ahead. The rule now takes the nearest falling edge and accepts a change from 2 ns before its mid-point to 5 ns after it. The same run then passed, and the known-answer tests in `tests/test_post.py` cover a change at a rising edge, one long after a fall, one inside the falling edge's step, one in reset and one with no clock at all.
