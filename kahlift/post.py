@@ -120,9 +120,11 @@ def sample_off_edge(waves, vlogic):
             raise PostError(f"{node} was not saved")
     time, half = waves["time"], vlogic / 2
     falls = waveform.crossings(time, waves["v(clk)"], half, False)
-    sample = waves[f"v({SAMPLE_NODE})"]
-    changes = np.sort(np.concatenate((waveform.crossings(time, sample, half, True),
-                                      waveform.crossings(time, sample, half, False))))
+
+    # Time each change by its first point past the threshold, because a long step that ends at a
+    # rising edge would put an interpolated crossing anywhere inside it
+    above = waves[f"v({SAMPLE_NODE})"] > half
+    changes = time[1:][above[1:] != above[:-1]]
     held = np.interp(changes, time, waves["v(reset_n)"]) < half
     if len(falls) == 0:
         return changes[~held]

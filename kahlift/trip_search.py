@@ -6,6 +6,7 @@ import subprocess
 import sys
 
 from .netlist import high_voltage_devices, save_list
+from .post import SAMPLE_NODE, sample_off_edge
 from .rawfile import read_raw
 from .spicejobs import JobError, environment
 from .stress import run_stress, worst
@@ -39,9 +40,9 @@ vvin vin_source 0 {vdd}
 rvin vin_source vin 0.5
 vvdd vdd_source 0 {vlogic}
 rvdd vdd_source vdd 0.5
-vclk clk_source 0 pulse(0 {vlogic} 0.5u 1n 1n 49n 100n)
-rclk clk_source clk 50
-cclk clk 0 2p
+.param vlogic={vlogic} t_clock=0.5u
+.include {os.path.join(root, 'benches', 'include', 'clock.spice')}
+.include {os.path.join(root, 'benches', 'include', 'integration.spice')}
 vvref vref_source 0 1.2
 rvref vref_source vref 1k
 cvref vref 0 2p
@@ -67,7 +68,8 @@ xdut vin vdd 0 vout clk vref ibias reset_n test1 test0 tap cmp kahlift
     nodes = save_list(high_voltage_devices(path, [root]))
     with open(path) as handle:
         text = handle.read()
-    saves = "".join(f".save v({node})\n" for node in nodes + ["vout", "cmp", "tap", "xdut.above"])
+    probes = ["vout", "cmp", "tap", "xdut.above", "clk", "reset_n", SAMPLE_NODE]
+    saves = "".join(f".save v({node})\n" for node in nodes + probes)
     with open(path, "w") as handle:
         handle.write(text.replace("\n.end\n", "\n" + saves + ".end\n"))
 
@@ -192,6 +194,11 @@ def main():
         spice.close()
 
     waves = read_raw(os.path.join(folder, "search.raw"))
+    events = sample_off_edge(waves, vlogic)
+    if len(events):
+        raise SearchError(f"the sampling flip-flop changed away from a falling CLK edge at "
+                          f"{', '.join(f'{1e6 * when:.4f} us' for when in events)}")
+    print("trip_search: the sampling flip-flop changed only after falling CLK edges", flush=True)
     vgate, gate_device, vjunction, junction_device = worst(run_stress(deck, [waves], [root]))
     print(f"worst gate stress on {gate_device}, worst junction on {junction_device}")
     print(f"static_trip_mv = {1e3 * trip:.6g}")

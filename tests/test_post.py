@@ -388,3 +388,12 @@ def test_analysis_seconds_add_up_over_runs():
     assert post.analysis_seconds(log) == pytest.approx(82.75)
     with pytest.raises(PostError):
         post.analysis_seconds("Total elapsed time (seconds) = 71.5\n")
+
+
+def test_sample_change_at_the_end_of_a_long_step_is_timed_there():
+    # one 49.5 ns step runs from just after a fall to the next rising edge, where the sample flips
+    time = np.array([0, 250e-9, 299e-9, 300e-9, 301e-9, 350.5e-9, 351e-9, 400e-9, 401e-9, 450e-9])
+    clock = np.array([0, 1.8, 1.8, 0.9, 0, 1.8, 1.8, 0.9, 0, 0])
+    sample = np.array([0, 0, 0, 0, 0, 1.8, 1.8, 1.8, 1.8, 1.8])
+    waves = {"time": time, "v(clk)": clock, "v(reset_n)": np.full_like(time, 1.8), "v(xdut.xctrl.sample)": sample}
+    assert post.sample_off_edge(waves, 1.8) == pytest.approx([350.5e-9])

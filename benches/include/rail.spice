@@ -1,11 +1,6 @@
 * Kahlift rail on its bench pins
 
-* Damp the trapezoidal rule in every rail run
-* Plain trapezoidal steps ring a stack node left bare by an edge (a series-PMOS
-* midpoint of phase_gen rang to -2.72 V in one 0.77 ns step), which shows a gate
-* stress the circuit does not have. Gear stalls the rail at ff_hot. KLU is
-* about 11 % faster than SPARSE here and breaks only .noise, which no rail run uses.
-.option xmu=0.3 klu
+.include integration.spice
 
 * supplies through their source impedance
 * A settled run starts every supply, the reference and the bias at their levels.
@@ -15,9 +10,7 @@ vvdd vdd_source 0 pulse({settled*vlogic} {vlogic} {t_vdd_delay} {t_ramp} 1u 1 2)
 rvdd vdd_source vdd 0.5
 
 * clock from the tester, by default started after the supply ramp
-vclk clk_source 0 pulse(0 {vlogic} {t_clock} 1n 1n 49n 100n)
-rclk clk_source clk 50
-cclk clk 0 2p
+.include clock.spice
 
 * reference and bias pins
 vvref vref_source 0 pwl(0 {settled*1.2} {t_ramp} 1.2)

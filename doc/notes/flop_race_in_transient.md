@@ -19,10 +19,31 @@ In the default run one time step runs from 89.1001 to about 89.1008 us across a 
 
 Such an early sample cannot change what the pump does. The clock gate's latch is opaque while CLK is high, so the gate reads the sample only after the falling edge, when the flop has sampled D for real and the slave has taken the master's value. Both runs pass the same 76 pulses, and their load-step errors agree within 0.05 mV. The earlier four-pulse burst was not reproduced on the routed netlist.
 
-## Status
+## Status at the time
 
-The sign-off benches keep the `pulse` clock, because the bounded edges double the CPU time of every rail transient. The pending row on the race is removed.
+The sign-off benches kept the `pulse` clock, because the bounded edges doubled the CPU time of every rail transient, and the pending row on the race was removed. Both are superseded below.
 
 ## Rejecting such a run
 
-The default clock still lets an occasional time step span a rising CLK edge, so every rail bench's post script now rejects a run in which the sampling flip-flop's output (`xdut.xctrl.sample`) changes anywhere but within 5 ns after a falling CLK edge, or while RESET_N holds it clear. No figure then comes from such a run. The first version of the rule took the latest falling edge at or before each change. In `load_step` at ff_hot it rejected 19 changes, each at the mid-point of a falling edge to the picosecond (for example 11.6505 us): the time step that carries CLK across its falling edge also carries the sample, so the interpolated crossings of the two fall in the same step and the sample's can land a fraction of a nanosecond ahead. The rule now takes the nearest falling edge and accepts a change from 2 ns before its mid-point to 5 ns after it. The same run then passed, and the known-answer tests in `tests/test_post.py` cover a change at a rising edge, one long after a fall, one inside the falling edge's step, one in reset and one with no clock at all.
+Every rail bench's post script, the model bench's rail runs and the trip search now reject a run in which the sampling flip-flop's output (`xdut.xctrl.sample`) changes other than from 2 ns before the middle of a falling CLK edge to 25 ns after it, or while RESET_N holds it clear. No figure then comes from such a run. Each change is timed by its first point past VDD/2, because a long step that ends at a rising edge puts an interpolated crossing anywhere inside it.
+
+The window grew twice from a first 0 to 5 ns:
+
+- In `load_step` at ff_hot, 19 changes sat at the middle of a falling edge to the picosecond. The step that carries CLK across the fall also carries the sample, so the two interpolated crossings share one step and the sample's can land a fraction of a nanosecond ahead.
+- In `sequencing` at ss_cold (VIN after VDD), the sample rose 10.3 ns after a fall, with VOUT at 4.975 V, on the trip. ABOVE crossed as the master latch closed, and the latch resolved late. That is the synchroniser's own behaviour, and the clock gate still reads the sample 40 ns before the next rising edge.
+
+## The race with the settled starts
+
+With the settled starts and a 50 ns step limit, `regulation` at tt, 3.0 V, 300 uA raced at 6.3008 us: one 0.72 ns step took CLK from 0.25 to 1.49 V and the sample from 0 to 1.2 V. The model bench's rail run at the same point raced at the same instant, so the rule rejected both. Runs of that point, each with one change:
+
+| Change | Step across the middle of each rising edge (248 edges) | Race | CPU |
+|---|---|---|---|
+| none (`pulse`, 1 ns edges) | median 276 ps, largest 648 ps | at 6.3008 us | 110 s |
+| `.option chgtol=1e-15` | median 188 ps, largest 663 ps | at 18.5404 us | 172 s |
+| `.option chgtol=1e-16` | median 150 ps, largest 663 ps | none | 219 s |
+| 0.2 ns edges | median 60 ps, largest 270 ps | at a rising edge near 13.80 us | 103 s |
+| `pwl` with points at 40 to 70 % of each rising edge | 22 ps at every edge | none | 113 s |
+
+Those points left a second kind of race. In `test_modes` at ff_hot the sample rose at 5.5001 us, in the first step after the rising edge began, with CLK at 0.14 V and both of the flop's clock inverters still unswitched (saved: `a_27_47#` 1.988 V, `a_193_47#` -0.002 V). In one 124 ps step the master node `a_543_47#` fell from 1.98 to 0.41 V, although its input gate was off, and the slave followed. The step before it was 7.8 ns long. The same run raced at the same instant with SPARSE in place of KLU, with plain trapezoidal steps, and with a 10 or 20 ns step limit. With a 5 ns limit the step into the edge was 4.1 ns and it did not race. A clock point 2 ns ahead of each rising edge removed it too (`test_modes` at ff_hot, `regulation` at tt, 3.0 and 3.3 V, 300 uA, each of which had raced), at about the CPU of the plain clock, while a 5 ns limit on every step costs more in the long idle stretches.
+
+The clock is now that `pwl` (`benches/include/clock.spice`, shared by every rail bench and the trip search): points every 50 ps from 40 to 70 % of the rising edge's swing and one at 80 %, and one more 2 ns before each rising edge. Its edges are still 1 ns. Each breakpoint limits the next step to a tenth of the gap to the following one, so every step across the middle of a rising edge stays near 20 ps, and the step into the edge stays under 2 ns. The CPU figures above come from runs made side by side with other work, so they compare only roughly.
