@@ -383,3 +383,119 @@ core extracted and the other blocks as schematics.
      - CMP carries 1 pF (route and output-cell input) and is driven by buf_8.
      - ``make -s flow_report``: CMP slew 3.30 ns against 16.21 ns and 1.00 pF against 5.00 pF at
        the slow corner. The pending row cmp_pin_drive is removed.
+
+Cases from the review of the repairs
+------------------------------------
+
+The landed repairs were reviewed again, with CI on a clean clone of commit 46492f6 (about 22,000
+CPU seconds in all). Unless a row says otherwise, its runs are ``signoff sim signoff/kahlift.toml
+BENCH --corner CORNER`` on the commits of this section, with the sense core extracted and the other
+blocks as schematics. The CI figures are those of the closing CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - C1
+     - CI used about 22,000 CPU seconds, about three hours on a 2-core host, past CI's 120
+       minutes, and every drawn block will add parasitics to each of its 61 rail transients.
+     - serious
+     - Regulation, switching, load-step and test-mode runs start settled (note ci_cpu_budget) and
+       keep only their windows; the bias-absent run became the first 30 us of the late-bias run;
+       the static trips take a coarse and a fine sweep; every rail run uses KLU; the bench load's
+       20 switch fingers are one kit device with m=20. No row is dropped and no locked point is
+       skipped.
+     - ``.ci/run`` prints its CPU seconds; each rail run prints ngspice's analysis time as
+       cpu_s. Figures in the README and in note ci_cpu_budget.
+   * - C2
+     - The ripple row's 20 us window at ff_cold, 3.6 V, 300 uA may hold no burst that runs one
+       pulse longer; other windows reached 155 to 163 mV.
+     - medium
+     - The model runs at least 1000 skip cycles with each crossing's phase drawn over the clock
+       period (note model_ripple_spread); the project row model_ripple_worst holds its worst under
+       200 mV at tt and ff_cold.
+     - ``model_spread``: worst 137.5 mV at tt and 135.2 mV at ff_cold. The model never runs a
+       four-pulse burst, so the row bounds the model and not the transistors; listed as
+       model_ripple_long_burst.
+   * - C3
+     - One sampling edge in 37 could change the flip-flop's output at a rising CLK edge, through
+       the integrator, and a figure could come from such a run.
+     - medium
+     - Every rail bench's post script, the model's rail runs and the trip search reject a run
+       whose sample changes anywhere but from 2 ns before to 25 ns after a falling edge, or in
+       reset. The shared tester clock carries points along each rising edge and 2 ns before it,
+       which stopped the races that the rule found (note flop_race_in_transient).
+     - Known-answer tests in ``tests/test_post.py``. Before the clock points, the rule rejected
+       regulation at tt (3.0 and 3.3 V, 300 uA), test_modes at ff_hot and the model's rail run at
+       3.3 V; with them, none of these runs raced.
+   * - C4
+     - An open pin rode up with VDD during the supply ramp, and the bench could not see it.
+     - minor
+     - The open pins carry 1.5 pF of pad, the tester's clock runs from t = 0 and GCLK pulses are
+       counted from t = 0.
+     - ``open_pins`` at ss_cold: 0 GCLK pulses with RESET_N open, every open pin at most
+       0.16 mV after release. The pull-down needed no change.
+   * - C5
+     - The trip search's static sweep needed gmin stepping at 794 of 1500 points at ff_cold.
+     - minor
+     - The node is TAIL, and the cause is the simulator: in HSPICE compatibility ngspice starts
+       each sweep point cold (note static_trip_sweeps). A coarse and a fine sweep find the same
+       trip.
+     - ``trip_search`` at ff_cold: 4966.10 mV before and after, 108 gmin steppings instead of
+       794, 523 CPU seconds instead of 778.
+   * - C6
+     - The documents gave the latency "for a 6 mV step at the tap", which is 6 mV at VOUT; the
+       crossings table held the old comparator; the reset driver's test could not see its term.
+     - minor
+     - Steps labelled at VOUT and at the tap; ``make crossings`` rerun with the rail's start-up
+       and regulation rows added; a known-answer test with 100 uA from the reset driver.
+     - ``doc/crossings.md``; misses listed in ``signoff/pending``; pytest.
+   * - C7
+     - Stacking cap_mim_m3_2 over cap_mim_m3_1 would halve the output capacitor's area, but the
+       specification names cap_mim_m3_1.
+     - serious (plan)
+     - Not stacked.
+     - none
+   * - C8
+     - The kit's ``mf`` on a MIM enters only its mismatch term, so merged plates would simulate a
+       fiftieth of the capacitance.
+     - serious (plan)
+     - Every plate stays its own device. Only the bench load's switch is merged, as one kit
+       MOSFET with m=20.
+     - 110.4486 mA at Vgs 5 V, Vds 0.1 V, tt, for m=20 and for 20 separate fingers alike (a DC
+       run of the device alone).
+   * - C9
+     - A settled start turns the easy start from 0 V into a full-supply operating point, which
+       can fail silently and leave latches unset.
+     - serious (plan)
+     - A settled run starts with reset held and VOUT 40 mV under the trip; its post script
+       rejects it unless the log shows a clean operating point and every ``.ic`` node began within
+       5 mV of its setting. Start-up, bias, open-pin and sequencing runs ramp their supplies.
+     - Known-answer tests in ``tests/test_post.py``; every settled run in CI passed the check.
+   * - C10
+     - The output capacitor sits past the 5.0 V to which the kit states its MIM model valid, and
+       nothing reported it.
+     - medium
+     - Every rail run prints each group of MIM plates' highest voltage against 5.0 V, and
+       vcap_max_v.
+     - ``load_step`` at ff_hot: the output capacitor reaches 5.048 V, 48 mV past 5.0 V.
+   * - C11
+     - With VDD 10 us behind VIN, a phase-generator stack node rang to -2.72 V under the plain
+       trapezoidal rule, a 6.47 V gate stress, because only the test-mode bench damped it.
+     - serious
+     - One integration setting (``benches/include/integration.spice``: xmu=0.3 and KLU) for every
+       rail bench and the trip search, and a ``sequencing`` bench: VDD 5 us after VIN with a
+       second reset while regulating, and VIN 5 us after VDD.
+     - ``sequencing``: start-up 10.30 us at ss_cold and 4.30 us at ff_cold (2.10 and 0.80 us
+       after the second reset), highest gate voltage 4.99 V and 5.06 V.
+   * - C12
+     - ``make main`` ran for 394 s and printed nothing for its last 313 s, then gave no picture.
+     - minor
+     - It says what it runs and about how long, and ends with a plot of VOUT and both bottom
+       plates through the load step under ``build/main``.
+     - ``make main`` on this commit.

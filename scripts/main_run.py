@@ -26,7 +26,7 @@ def main():
     # Run the load step, the whole rail on transistors at typical
     command = ["signoff", "sim", CONFIG, "load_step", "--corner", "tt", "--out", build]
     print("main: the whole rail (sense core extracted, logic as its routed gates) from a settled start at "
-          "10 uA, a step to 300 uA and back, at typical; about 2 to 3 minutes on one core", flush=True)
+          "10 uA, a step to 300 uA and back, at typical; about 2 to 4 minutes on one core", flush=True)
     print(f"main: {' '.join(command)}", flush=True)
     started = time.time()
     result = subprocess.run(command)
