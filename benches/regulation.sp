@@ -2,10 +2,10 @@
 .param t_measure=5u
 
 * Run length
-* At 300 uA the window holds 20 us of bursts. At 10 uA a skip cycle lasts under
-* 9 us (ff_hot, 3.6 V), so 27 us holds at least two whole cycles. With no load a
-* cycle runs about 30 us, and the first one after the settled start is left out.
-.param t_stop={iload < 5u ? 95u : iload < 50u ? 32u : 25u}
+* At 300 uA the window holds 20 us of bursts. At 10 uA a skip cycle lasts up to
+* 17 us (ff_hot, 3.6 V), so 35 us holds two whole cycles. With no load a cycle
+* runs about 30 us, and the first one after the settled start is left out.
+.param t_stop={iload < 5u ? 95u : iload < 50u ? 40u : 25u}
 
 .include benches/include/load.spice
 .include spice/kahlift.spice
