@@ -1,5 +1,5 @@
 * Kahlift supply sequencing and a second reset
-.param t_ramp=2u t_bias=1u ibias_level=2u t_late=5u t_release=9u t_stop=37u
+.param t_ramp=2u t_bias=1u ibias_level=2u t_late=3u t_release=7u t_stop=35u
 
 * Runs
 * First VDD comes up t_late after VIN, the rail starts, and reset is asserted
@@ -11,7 +11,7 @@
 .include benches/include/rail.spice
 .include build/bench/stress_save.spice
 
-.param t_vdd_delay=5u t_vin_delay=0 t_clock=7u t_reset_again=25u t_release_again=27u
+.param t_vdd_delay=3u t_vin_delay=0 t_clock=5u t_reset_again=23u t_release_again=25u
 
 * test mode 00
 vtest1 test1_source 0 0
@@ -33,10 +33,10 @@ write vdd_late.raw
 
 * run again with VIN late and no second reset
 alterparam t_vdd_delay=0
-alterparam t_vin_delay=5u
+alterparam t_vin_delay=3u
 alterparam t_reset_again=1
 alterparam t_release_again=2
-alterparam t_stop=31u
+alterparam t_stop=29u
 reset
 run
 rusage

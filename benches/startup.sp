@@ -1,6 +1,6 @@
 * Kahlift start-up from reset release at 300 uA
-.param t_ramp=2u t_bias=1u ibias_level=2u t_release=5u
-.param t_stop=27u
+.param t_ramp=2u t_bias=1u ibias_level=2u t_release=4u
+.param t_stop=25u
 
 .include benches/include/load.spice
 .include spice/kahlift.spice

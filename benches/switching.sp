@@ -1,5 +1,5 @@
 * Kahlift regulation with the gate driver switching
-.param t_measure=5u t_stop=25u
+.param t_measure=5u t_stop=21u
 
 .include benches/include/load.spice
 .include spice/kahlift.spice
@@ -9,7 +9,7 @@
 
 * Toggle the driver
 * The 2000/0.5 um switch gate takes its charge from VOUT on every rising
-* output, at 250 kHz from reset release.
+* output, at 250 kHz from reset release. The window holds four of its periods.
 .param drive_high=5.0 t_drive=0.5u
 
 * test mode 00

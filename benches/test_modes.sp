@@ -1,5 +1,5 @@
 * Kahlift test-mode walk at 100 uA
-.param t_branch_a=9u t_branch_b=18u t_normal=27u t_trip=36u t_trip_end=42u t_stop=51u
+.param t_branch_a=8u t_branch_b=15.5u t_normal=23u t_trip=30.5u t_trip_end=36.5u t_stop=44u
 .param t_settle=6u force_level=5.0
 
 .include benches/include/load.spice

@@ -21,6 +21,7 @@ FORCED = (4.85, 5.10)
 OVERDRIVES = (0.003, 0.006, 0.012, 0.024, 0.048)
 RESTS = (0.015, 0.030, 0.060)
 SEGMENT = 1e-6
+STEP_LIMIT = 0.5e-9
 EDGE = 2e-9
 NOISE_BAND = (1e3, 10e9)
 SETTLE_S = 5e-6
@@ -79,7 +80,8 @@ def latency_deck(trip_source, logic_half):
         "cwire_above above 0 10f",
         "cflop above 0 2f",
         ".save v(vout) v(above) v(out)",
-        f".tran 0.2n {len(levels) * SEGMENT:.6g} 0 0.2n",
+        # A 0.5 ns step limit reads each latency within 0.1 ns of a 0.2 ns limit, in 40 % of the time
+        f".tran {STEP_LIMIT:g} {len(levels) * SEGMENT:.6g} 0 {STEP_LIMIT:g}",
         ".control",
         "set num_threads=1",
         "run",
@@ -312,10 +314,8 @@ def mean_bench(header, netlist, folder, vlogic, root):
     return 0
 
 
-def spread_bench(header, netlist, folder, vlogic, root):
-    """The model's ripple over many skip cycles at 3.6 V, 300 uA, from block runs at the corner."""
-    results, _, _ = fit((SPREAD_VIN,), header, netlist, folder, vlogic, root)
-    parameters = results[SPREAD_VIN][0]
+def print_spread(parameters):
+    """Run the model over many skip cycles at SPREAD_VIN and print the ripple's distribution."""
     window = model_loop(parameters)
 
     # Spread the crossings over the clock period
@@ -327,12 +327,18 @@ def spread_bench(header, netlist, folder, vlogic, root):
     # Print the figures
     lengths, counts = np.unique(spread.pulses, return_counts=True)
     print("bursts: " + ", ".join(f"{count} of {length} pulses" for length, count in zip(lengths, counts)))
-    print(f"figures: cycle model on parameters from the block runs (pump schematic, sense core extracted), "
+    print(f"figures ripple_*: cycle model on parameters from the block runs (pump schematic, sense core extracted), "
           f"ripple_window_mv over whole skip cycles from {SETTLE_S * 1e6:g} to {(SETTLE_S + MEASURE_S) * 1e6:g} us "
           f"without the spread")
     print(f"ripple_window_mv = {window['ripple_mv']:.6g}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def spread_bench(header, netlist, folder, vlogic, root):
+    """The model's ripple over many skip cycles at 3.6 V, 300 uA, from block runs at the corner."""
+    results, _, _ = fit((SPREAD_VIN,), header, netlist, folder, vlogic, root)
+    print_spread(results[SPREAD_VIN][0])
     return 0
 
 
@@ -407,6 +413,9 @@ def ripple_bench(header, netlist, folder, vlogic, root):
         print(f"model_efficiency_{tag}_pct = {figures['efficiency_pct']:.6g}")
         print(f"rail_efficiency_{tag}_pct = {rail['efficiency_pct']:.6g}")
         print(f"ripple_error_{tag}_pct = {error:.6g}")
+
+    # Give the ripple's distribution from the fit at the high supply too
+    print_spread(results[SPREAD_VIN][0])
 
     sense = results[nominal][0].sense
     print(f"figures trip_mv and trip_error_mv: extracted core, DC sweep at {nominal} V; "

@@ -3,31 +3,17 @@
 .subckt pump VIN VOUT BOTA BOTB VSS
 
 * Charge switches
+* A switch's fingers are one kit device with m, which scales its current and
+* junctions exactly and keeps the rail runs short; the layout draws each finger.
 * Each switch sits in its own p-well at VIN inside a deep n-well at VIN. The drain
 * junction to that p-well is left to clamp a top plate that starts a charge phase
 * below VIN, which holds the switch gate-to-drain voltage near VIN plus 0.8 V.
-XN1_1 TOPA TOPB VIN VIN sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 4x10 um, about 100 ohm at Vgs 2.3 V
-XN1_2 TOPA TOPB VIN VIN sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XN1_3 TOPA TOPB VIN VIN sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XN1_4 TOPA TOPB VIN VIN sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XN2_1 TOPB TOPA VIN VIN sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as N1
-XN2_2 TOPB TOPA VIN VIN sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XN2_3 TOPB TOPA VIN VIN sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XN2_4 TOPB TOPA VIN VIN sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XN1 TOPA TOPB VIN VIN sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 $ 4x10 um as one kit device with m=4, about 100 ohm at Vgs 2.3 V
+XN2 TOPB TOPA VIN VIN sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 $ same as N1
 
 * Output switches
-XP1_1 TOPA TOPB VOUT WELLA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 6x20 um, about 100 ohm at Vsg 2.3 V
-XP1_2 TOPA TOPB VOUT WELLA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XP1_3 TOPA TOPB VOUT WELLA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XP1_4 TOPA TOPB VOUT WELLA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XP1_5 TOPA TOPB VOUT WELLA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XP1_6 TOPA TOPB VOUT WELLA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XP2_1 TOPB TOPA VOUT WELLB sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same as P1
-XP2_2 TOPB TOPA VOUT WELLB sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XP2_3 TOPB TOPA VOUT WELLB sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XP2_4 TOPB TOPA VOUT WELLB sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XP2_5 TOPB TOPA VOUT WELLB sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XP2_6 TOPB TOPA VOUT WELLB sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XP1 TOPA TOPB VOUT WELLA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=6 $ 6x20 um as one kit device with m=6, about 100 ohm at Vsg 2.3 V
+XP2 TOPB TOPA VOUT WELLB sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=6 $ same as P1
 
 * Well selectors
 XSA1 TOPA VOUT WELLA WELLA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ only charges the well capacitance
@@ -161,26 +147,7 @@ XCO_100 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * the gate sits at the source and the junction is reversed, so it is off. A kit
 * junction diode is not used here, because ngspice 45 steps the forward sidewall
 * charge of pw2nd_11v0 and stops the start-up transient.
-XMPRE_1 VIN VIN VOUT VIN sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20x20 um, 0.59 V at 300 uA (tt), 0.68 V at ss -40 C
-XMPRE_2 VIN VIN VOUT VIN sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMPRE_3 VIN VIN VOUT VIN sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMPRE_4 VIN VIN VOUT VIN sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMPRE_5 VIN VIN VOUT VIN sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMPRE_6 VIN VIN VOUT VIN sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMPRE_7 VIN VIN VOUT VIN sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMPRE_8 VIN VIN VOUT VIN sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMPRE_9 VIN VIN VOUT VIN sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMPRE_10 VIN VIN VOUT VIN sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMPRE_11 VIN VIN VOUT VIN sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMPRE_12 VIN VIN VOUT VIN sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMPRE_13 VIN VIN VOUT VIN sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMPRE_14 VIN VIN VOUT VIN sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMPRE_15 VIN VIN VOUT VIN sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMPRE_16 VIN VIN VOUT VIN sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMPRE_17 VIN VIN VOUT VIN sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMPRE_18 VIN VIN VOUT VIN sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMPRE_19 VIN VIN VOUT VIN sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMPRE_20 VIN VIN VOUT VIN sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPRE VIN VIN VOUT VIN sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=20 $ 20x20 um as one kit device with m=20, 0.59 V at 300 uA (tt), 0.68 V at ss -40 C
 
 * Deep n-well junction
 * One deep n-well on VIN holds the p-wells of N1, N2 and the precharge device,
