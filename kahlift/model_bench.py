@@ -8,8 +8,8 @@ import sys
 import numpy as np
 
 from . import model, waveform
-from .post import (PostError, check_settled_start, deck_parameters, initial_conditions, need, regulation_figures,
-                   sample_off_edge)
+from .post import (PostError, check_sample, check_settled_start, deck_parameters, initial_conditions, need,
+                   regulation_figures)
 from .rawfile import read_raw
 from .spicejobs import Job, JobError, compose, environment, read_body, run_all, wait
 
@@ -355,12 +355,9 @@ def check_rail_run(job, waves, vlogic, root):
         log_text = handle.read()
     try:
         check_settled_start(log_text, initial_conditions(initial, parameters), waves)
-        events = sample_off_edge(waves, vlogic)
+        check_sample(waves, vlogic)
     except PostError as error:
         raise JobError(f"{job.name}: {error}") from error
-    if len(events):
-        raise JobError(f"{job.name}: the sampling flip-flop changed away from a falling CLK edge at "
-                       f"{', '.join(f'{1e6 * when:.4f} us' for when in events)}")
 
 
 def ripple_bench(header, netlist, folder, vlogic, root):

@@ -112,9 +112,9 @@ def sample_off_edge(waves, vlogic):
     The flop samples on CLK falls, so its output may change only within CLOCK_TO_SAMPLE after one, or
     while RESET_N holds it clear. That allowance is half the low phase: ABOVE is asynchronous, and a
     master latch that closes as ABOVE crosses resolves late (10 ns seen at ss_cold), which is the
-    circuit's own behaviour, while an integrator event lands at the rising edge 50 ns after the fall.
-    A change up to CLOCK_EDGE ahead of the fall's mid-point is the same fall taken in one time step. A change anywhere else is an integrator event (a time step across a
-    rising CLK edge that sees both of the flop's latches open), and no figure may come from that run."""
+    circuit's own behaviour. A change up to CLOCK_EDGE ahead of the fall's middle is the same fall
+    taken in one time step. A change anywhere else, such as at a rising edge, is an integrator event
+    that sees both of the flop's latches open, and no figure may come from that run."""
     for node in ("clk", "reset_n", SAMPLE_NODE):
         if f"v({node})" not in waves:
             raise PostError(f"{node} was not saved")
@@ -131,6 +131,14 @@ def sample_off_edge(waves, vlogic):
     nearest = falls[np.abs(changes[:, None] - falls[None, :]).argmin(axis=1)] if len(changes) else changes
     after_fall = changes - nearest
     return changes[~held & ((after_fall < -CLOCK_EDGE) | (after_fall > CLOCK_TO_SAMPLE))]
+
+
+def check_sample(waves, vlogic):
+    """Raise unless the sampling flip-flop changed only after falling CLK edges or in reset."""
+    events = sample_off_edge(waves, vlogic)
+    if len(events):
+        raise PostError(f"the sampling flip-flop changed away from a falling CLK edge at "
+                        f"{', '.join(f'{1e6 * when:.4f} us' for when in events)}")
 
 
 def analysis_seconds(log_text):
@@ -414,10 +422,7 @@ def main(argv=None):
         log_text = handle.read()
     (vlogic,) = need(parameters, "vlogic")
     for waves in runs:
-        events = sample_off_edge(waves, vlogic)
-        if len(events):
-            raise PostError(f"the sampling flip-flop changed away from a falling CLK edge at "
-                            f"{', '.join(f'{1e6 * when:.4f} us' for when in events)}")
+        check_sample(waves, vlogic)
     print("post: the sampling flip-flop changed only after falling CLK edges")
     if parameters.get("settled") == 1:
         check_settled_start(log_text, initial_conditions(deck, parameters), runs[0])

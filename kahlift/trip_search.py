@@ -6,7 +6,7 @@ import subprocess
 import sys
 
 from .netlist import high_voltage_devices, save_list
-from .post import SAMPLE_NODE, sample_off_edge
+from .post import SAMPLE_NODE, PostError, check_sample
 from .rawfile import read_raw
 from .spicejobs import JobError, environment
 from .stress import run_stress, worst
@@ -194,10 +194,10 @@ def main():
         spice.close()
 
     waves = read_raw(os.path.join(folder, "search.raw"))
-    events = sample_off_edge(waves, vlogic)
-    if len(events):
-        raise SearchError(f"the sampling flip-flop changed away from a falling CLK edge at "
-                          f"{', '.join(f'{1e6 * when:.4f} us' for when in events)}")
+    try:
+        check_sample(waves, vlogic)
+    except PostError as error:
+        raise SearchError(str(error)) from error
     print("trip_search: the sampling flip-flop changed only after falling CLK edges", flush=True)
     vgate, gate_device, vjunction, junction_device = worst(run_stress(deck, [waves], [root]))
     print(f"worst gate stress on {gate_device}, worst junction on {junction_device}")

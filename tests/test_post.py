@@ -397,3 +397,9 @@ def test_sample_change_at_the_end_of_a_long_step_is_timed_there():
     sample = np.array([0, 0, 0, 0, 0, 1.8, 1.8, 1.8, 1.8, 1.8])
     waves = {"time": time, "v(clk)": clock, "v(reset_n)": np.full_like(time, 1.8), "v(xdut.xctrl.sample)": sample}
     assert post.sample_off_edge(waves, 1.8) == pytest.approx([350.5e-9])
+
+
+def test_check_sample_raises_on_a_change_at_a_rising_edge():
+    post.check_sample(flop_waves([301e-9]), 1.8)
+    with pytest.raises(PostError):
+        post.check_sample(flop_waves([301e-9, 650.5e-9]), 1.8)
