@@ -31,7 +31,7 @@ electrical characteristics, the test sequence and the plots, is the [datasheet](
 
 ![Drawn sense core](doc/img/sense_layout.png)
 
-The core is 20221 um^2. The 29 divider units and two end dummies stand in one row at one
+The core is 18479 um^2. The 29 divider units and two end dummies stand in one row at one
 orientation, with the 7 lower units spread among the 22 upper ones. The input pair is drawn ABBA
 over BAAB with dummies in its own n-well on TAIL, and the mirror load shares one common-centroid
 row, every unit with its source on the left. The PMOS bias and tail units share one row with
@@ -49,53 +49,65 @@ schematic, with the control logic as the stock flow's routed block netlisted to 
 transistors, and the bench load (a 5 V inverter driving a 2000/0.5 um NMOS plus a cascoded NMOS
 current sink). The corners are tt (3.3 V, 1.8 V, 27 C), ss_cold (3.0 V, 1.62 V, -40 C, low MIM and
 poly), ff_hot (3.6 V, 1.98 V, 125 C, high MIM and poly) and ff_cold (3.6 V, 1.98 V, -40 C, low MIM
-and poly). Every figure below comes from one `.ci/run` on a clean clone of commit 354e5c8 with an
-empty HOME: `signoff run signoff/kahlift.toml` printed SIGNOFF PASS (spec 54 of 54, faults 4 of 4)
+and poly). Every figure below comes from one `.ci/run` on a clean clone of commit ad7d40d with an
+empty HOME: `signoff run signoff/kahlift.toml` printed SIGNOFF PASS (spec 59 of 59, faults 4 of 4)
 and `signoff run signoff/sense.toml` printed SIGNOFF PASS. Worst is over the four corners and every
 supply and load point of the row.
 
 | Row | Limit | Worst | Where | Blocks extracted | Bench |
 |---|---|---|---|---|---|
-| Load-step error, typical | 100 mV | 30.3 mV | tt | sense | load_step |
-| Load-step error, every corner | 100 mV | 38.2 mV | ss_cold | sense | load_step |
-| Mean output, VIN 3.0 to 3.6 V, 10 to 300 uA | 4.90 to 5.10 V | 4.961 to 4.992 V | ff_cold, 3.0 V, 300 uA (low end) | sense | regulation |
-| Ripple, same conditions | 200 mV (plan 150 mV) | 131.4 mV | ff_cold, 3.6 V, 300 uA | sense | regulation |
-| Trip sigma, 30 samples (seeds 1 to 30) | 12 mV | 10.42 mV | tt | sense | trip_static |
+| Load-step error, typical | 100 mV | 29.5 mV | tt | sense | load_step |
+| Load-step error, every corner | 100 mV | 37.7 mV | ss_cold | sense | load_step |
+| Mean output, VIN 3.0 to 3.6 V, 10 to 300 uA | 4.90 to 5.10 V | 4.961 to 4.993 V | ff_cold, 3.0 V, 300 uA (low end) | sense | regulation |
+| Ripple, same conditions | 200 mV (plan 150 mV) | 133.3 mV | ff_cold, 3.6 V, 300 uA | sense | regulation |
+| Trip sigma, 30 samples (seeds 1 to 30) | 12 mV | 9.55 mV | tt | sense | trip_static |
 | Trip search against the static trip | 20 mV | 0.79 mV | tt | sense | trip_search |
-| Efficiency, 300 uA, VIN 3.3 V | 45 % | 67.9 % | ff_cold | sense | regulation |
-| Efficiency at typical (stretch) | 60 % | 68.5 % | tt | sense | regulation |
-| No-load current, VIN 3.3 V | 60 uA | 25.5 uA | tt | sense | regulation |
+| Efficiency, 300 uA, VIN 3.3 V | 45 % | 64.3 % | ff_cold | sense | regulation |
+| Efficiency at typical (stretch) | 60 % | 65.1 % | tt | sense | regulation |
+| No-load current, VIN 3.3 V | 60 uA | 26.0 uA | tt | sense | regulation |
 | Start-up to the window, 300 uA | 20 us | 10.3 us | ss_cold | sense | startup |
 | Highest gate voltage, any rail bench | 5.5 V | 5.09 V | test_modes, ff_hot | sense | every rail bench |
 | Highest junction voltage, any rail bench | 10.5 V | 6.11 V | test_modes, ff_hot | sense | every rail bench |
-| Model ripple against the transistors, 300 uA | 20 % | 9.3 % | tt | model and sense | model |
+| Model ripple against the transistors, 300 uA | 20 % | 8.8 % | tt | model and sense | model |
 | Trip yield within nominal +-50 mV (stretch) | 99.9 % | 99.99 % | tt | model on the extracted core's spread | yield |
 | Logic bench failures, unknown outputs | 0, 0 | 0, 0 | | routed gates and RTL | logic |
 | Route violations, setup and hold slack with 5 % derate | 0, 0 ns | 0; slow 40.63 and 0.585 ns, fast 40.42 and 0.106 ns | | stock OpenROAD flow | flow |
 | Static trip, nominal devices (project) | 4940 to 5000 mV | 4966.1 to 4971.1 mV | ff_cold (low end) | sense | trip_static |
 | Comparator offset referred to VOUT (project) | +-20 mV | -1.85 mV | tt | sense, DC sweeps | yield |
 | Model's mean output, 3.3 V, 300 uA (project) | 4.90 to 5.10 V | 4.973 V | tt | model | model_mean |
-| VOUT with IBIAS absent or late, 3.6 V (project) | 5.5 V | 5.08 V | ff_cold | sense | startup_bias |
-| Ripple with the gate driver switching at 250 kHz (project) | 200 mV | 163.3 mV | ff_cold, 3.6 V | sense | switching |
-| Mean output with the driver switching (project) | 4.90 to 5.10 V | 4.959 V | ff_cold, 3.0 V | sense | switching |
-| Open TEST pins: decoder errors, mean output (project) | 0; 4.90 to 5.10 V | 0; 4.961 V | ss_cold | sense | open_pins |
-| Open RESET_N: GCLK pulses (project) | 0 | 0 | every corner | sense | open_pins |
+| Model's worst ripple over 1000 skip cycles, 3.6 V, 300 uA (project) | 200 mV | 137.5 mV, 137.8 mV | tt, ff_cold | model | model, model_spread |
+| VOUT with IBIAS absent or late, 3.6 V (project) | 5.5 V | 5.05 V | tt | sense | startup_bias |
+| Ripple with the gate driver switching at 250 kHz (project) | 200 mV | 131.4 mV | ss_cold, 3.6 V | sense | switching |
+| Mean output with the driver switching (project) | 4.90 to 5.10 V | 4.960 V | ff_cold, 3.0 V | sense | switching |
+| Open TEST pins: decoder errors, mean output (project) | 0; 4.90 to 5.10 V | 0; 4.962 V | ss_cold | sense | open_pins |
+| Open RESET_N: GCLK pulses from t = 0 (project) | 0 | 0 | every corner | sense | open_pins |
+| Start-up after either supply order or a second reset (project) | 20 us | 10.3 us | ss_cold | sense | sequencing |
+| Gate and junction voltage through the sequences (project) | 5.5 V, 10.5 V | 5.05 V, 5.60 V | ff_cold | sense | sequencing |
 | Bottom-plate skew, nominal and 30 samples (project) | 0.5 ns | 0.027 ns, 0.029 ns | tt | schematic | phase_skew |
 | Driver break-before-make gap (project) | above 0 | 0.773 ns | ff_cold | schematic | phase_skew |
-| Trip sigma of the sense core alone, 30 samples | 12 mV | 10.44 mV | tt | sense alone | trip (sense.toml) |
-| Leaker stack above VIN, 2 us VIN ramp (project) | 500 mV | 203 mV | | sense alone | stack_ramp (sense.toml) |
+| Trip sigma of the sense core alone, 30 samples | 12 mV | 9.56 mV | tt | sense alone | trip (sense.toml) |
+| Leaker stack above VIN, 2 us VIN ramp (project) | 500 mV | 202 mV | tt | sense alone | stack_ramp (sense.toml) |
 
-The ripple now stays under the plan's 150 mV at every corner, because the comparator's second
-stage cut the loop latency (note comparator_second_stage). With the gate driver switching beside
-300 uA it reaches 163.3 mV at ff_cold, 3.6 V, under the specification's 200 mV but past the plan's
-150 mV. The 300-sample trip sigma of the extracted core is 9.67 mV (`make trip_sigma_300`, run once
-outside CI). The four planted faults (mirror unit off, divider miscount against the trip centre and
-against the model's mean, sampling on the rising edge) were each caught.
+The ripple row holds under the plan's 150 mV at every corner over its 20 us windows. A burst that
+starts just after a sampling edge runs one clock pulse longer, and other windows of the same
+corner reached 155 to 163 mV in earlier runs. The model's distribution over 1300 skip cycles tops
+out at 137.8 mV, because it never runs that longer burst (note model_ripple_spread), so the
+model's row bounds the model and not the transistors; this is listed in `signoff/pending`. The
+output capacitor reaches 5.093 V (test_modes, ff_hot), 93 mV past the 5.0 V up to which the kit
+states its MIM model valid; every rail run prints each capacitor group's voltage against that
+figure. The 300-sample trip sigma of the earlier sense layout was 9.67 mV (`make trip_sigma_300`,
+run once outside CI). The four planted faults (mirror unit off, divider miscount against the trip
+centre and against the model's mean, sampling on the rising edge) were each caught.
 
-The whole `.ci/run` took 3359 s on 8 cores (spec 2550 s, faults 729 s), past the 30 minutes that
-CI aims at. This is listed in `signoff/pending`. The pump's open-loop bench runs to its end at every
-crossing with the precharge NMOS. `doc/crossings.md` was generated before the comparator's second
-stage landed, so its comparator rows are those of the old output stage.
+Every rail run integrates with the damped trapezoidal rule (xmu = 0.3) and KLU, and its post
+script rejects the run if the sampling flip-flop's output changes other than just after a falling
+clock edge. The damped rule reads the efficiency about 3 points low: at tt, VIN 3.3 V, 300 uA the
+plain rule gives 68.4 % where the rail's setting gives 65.1 %, and tighter steps move the damped
+figure toward the plain one (note integration_setting, listed in `signoff/pending`). The regulation, switching, load-step and test-mode runs start settled, and their post
+script proves that the operating point converged and that each initial condition held.
+
+The whole `.ci/run` took 1740 s on 8 cores and 11,827 CPU seconds (spec 1590 s, faults 61 s). Note
+ci_cpu_budget gives the CPU of each bench before and after the cuts.
 
 ## Using it
 
@@ -106,7 +118,9 @@ OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), Python 3 and 
 under `$PDK_ROOT` (default /opt/pdk). The Python packages (numpy, pytest, gdstk, klayout,
 matplotlib) are installed by the make targets themselves through `make setup`.
 
-Run the main job, the whole rail at typical from start-up through the load step:
+Run the main job, the whole rail at typical through the load step (about 2 to 4 minutes on one
+core). It prints what it runs and ends with a plot of VOUT and both bottom plates in
+`build/main/load_step.png`:
 
     make main
 
@@ -116,16 +130,17 @@ Run the tests, then the whole sign-off of both configurations:
 
 `make check` builds the control logic and the sense core's GDS, runs pytest on the measurement code,
 then `signoff run signoff/sense.toml` (the drawn core alone) and `signoff run signoff/kahlift.toml`
-(the rail) side by side, each logging to `build/signoff_NAME.log`. A whole `.ci/run` took 3359 s on
-8 cores.
+(the rail) side by side, each logging to `build/signoff_NAME.log`. A whole `.ci/run` took 1740 s on
+8 cores and 11,827 CPU seconds, which it prints at its end.
 
 Other targets:
 
 | Target | What it does |
 |---|---|
+| `make main` | runs the load step at typical and plots VOUT and both bottom plates into `build/main` |
 | `make layout` | draws the sense core into `build/gds/sense.gds` |
 | `make picture` | redraws `doc/img/sense_layout.png` from the GDS |
-| `make crossings` | runs `signoff run signoff/crossings.toml`, every block's shortest bench at the crossings, and writes `doc/crossings.md` from its table (about 35 minutes on 2 cores, outside CI) |
+| `make crossings` | runs `signoff run signoff/crossings.toml`, every block's shortest bench at the crossings, and writes `doc/crossings.md` from its table, with the rail's start-up and regulation at every crossing (about an hour on 7 cores, `CROSSING_JOBS=7`, outside CI) |
 | `make trip_sigma_300` | prints the trip sigma of 300 mismatch samples of the extracted sense core (about 30 minutes on 2 cores, outside CI) |
 | `make level_shift`, `make ctrl_tran`, `make precharge_pnp` | runs one block bench at tt, ss_cold and ff_hot |
 | `make logic` | runs the closed-loop logic bench on the RTL and the routed gates and the reset test on both, in Icarus |
@@ -141,7 +156,7 @@ Other targets:
 | VDD | supply | 1.62 to 1.98 V | source with 0.5 Ohm |
 | VSS | ground | 0 V | |
 | VOUT | output, forced in test | 5.00 V | load; in mode 01 a forcing source with 10 Ohm |
-| CLK | input | 10 MHz, 0 to VDD | 1 ns edges through 50 Ohm, 2 pF pin |
+| CLK | input | 10 MHz, 0 to VDD | 1 ns edges through 50 Ohm, 2 pF pin; extra points along each rising edge keep the solver's steps short there |
 | VREF | input | 1.2 V | source through 1 kOhm, 2 pF pin |
 | IBIAS | input | 2 uA into the pin | current source with 10 MOhm and 2 pF |
 | RESET_N | input | 0 to VDD | 1 ns edges through 50 Ohm |
@@ -169,9 +184,9 @@ clock edge, so in mode 01 the tester watches CMP while it steps the forced VOUT.
 |---|---|
 | `spice/` | one subcircuit a block, and the top `kahlift.spice` |
 | `rtl/` | the control logic in SystemVerilog |
-| `scripts/` | synthesis script, the netlister that writes `build/ctrl/ctrl.spice`, the flow script and its report, the crossings runner and the plot script |
+| `scripts/` | synthesis script, the netlister that writes `build/ctrl/ctrl.spice`, the flow script and its report, the datasheet's plot script and the main run |
 | `layout/` | the gdstk script that draws the sense core, and its picture |
-| `benches/` | the sign-off benches; `benches/blocks/` holds the block benches used while sizing |
+| `benches/` | the sign-off benches and their shared includes (the rail on its pins, the settled start, the tester clock and the integration setting); `benches/blocks/` holds the block benches used while sizing |
 | `kahlift/` | measurement code (post scripts, stress check, trip search), the loop model and its model and yield benches |
 | `flow/` | the control logic's configuration and constraints for the stock OpenROAD flow |
 | `signoff/` | the two sign-off configurations, the project's block rows, the locked limits and the pending list |
@@ -183,4 +198,5 @@ The built netlist of the control logic and the GDS are not committed. `make flow
 kit's transistors for the rail benches and the gate-level logic benches, `make layout` draws the GDS, and `make bench`
 writes the list of nodes that the stress check reads. The stress check judges every g5v0d10v5
 gate against its drain, source and body, every drain and source junction, every PMOS n-well and
-every kit diode (the deep n-well) against the substrate.
+every kit diode (the deep n-well) against the substrate, and prints the highest voltage across
+each group of MIM plates against the 5.0 V up to which the kit states the model valid.
