@@ -410,8 +410,9 @@ blocks as schematics. The CI figures are those of the closing CI run named in th
        the static trips take a coarse and a fine sweep; every rail run uses KLU; the bench load's
        20 switch fingers are one kit device with m=20. No row is dropped and no locked point is
        skipped.
-     - ``.ci/run`` prints its CPU seconds; each rail run prints ngspice's analysis time as
-       cpu_s. Figures in the README and in note ci_cpu_budget.
+     - CI on a clean clone of ad7d40d: 1740 s on 8 cores and 11,827 CPU seconds, both
+       configurations SIGNOFF PASS (note ci_cpu_budget gives each bench before and after). The
+       first attempt (341924f) took 1844 s and 12,559 CPU seconds.
    * - C2
      - The ripple row's 20 us window at ff_cold, 3.6 V, 300 uA may hold no burst that runs one
        pulse longer; other windows reached 155 to 163 mV.
@@ -419,8 +420,9 @@ blocks as schematics. The CI figures are those of the closing CI run named in th
      - The model runs at least 1000 skip cycles with each crossing's phase drawn over the clock
        period (note model_ripple_spread); the project row model_ripple_worst holds its worst under
        200 mV at tt and ff_cold.
-     - ``model_spread``: worst 137.5 mV at tt and 135.2 mV at ff_cold. The model never runs a
-       four-pulse burst, so the row bounds the model and not the transistors; listed as
+     - CI on ad7d40d: worst 137.5 mV at tt (model bench) and 137.8 mV at ff_cold
+       (``model_spread``), over 1316 and 1309 skip cycles. The model never runs a four-pulse
+       burst, so the row bounds the model and not the transistors; listed as
        model_ripple_long_burst.
    * - C3
      - One sampling edge in 37 could change the flip-flop's output at a rising CLK edge, through
@@ -431,15 +433,16 @@ blocks as schematics. The CI figures are those of the closing CI run named in th
        reset. The shared tester clock carries points along each rising edge and 2 ns before it,
        which stopped the races that the rule found (note flop_race_in_transient).
      - Known-answer tests in ``tests/test_post.py``. Before the clock points, the rule rejected
-       regulation at tt (3.0 and 3.3 V, 300 uA), test_modes at ff_hot and the model's rail run at
-       3.3 V; with them, none of these runs raced.
+       regulation at tt (3.0 and 3.3 V, 300 uA), test_modes at ff_hot and the model bench's rail
+       run at 3.3 V; with them none of those runs raced, and no run of the CI on ad7d40d was
+       rejected.
    * - C4
      - An open pin rode up with VDD during the supply ramp, and the bench could not see it.
      - minor
      - The open pins carry 1.5 pF of pad, the tester's clock runs from t = 0 and GCLK pulses are
        counted from t = 0.
-     - ``open_pins`` at ss_cold: 0 GCLK pulses with RESET_N open, every open pin at most
-       0.16 mV after release. The pull-down needed no change.
+     - CI on ad7d40d, ``open_pins`` at the four corners: 0 GCLK pulses with RESET_N open, every
+       open pin at most 0.16 mV after release. The pull-down needed no change.
    * - C5
      - The trip search's static sweep needed gmin stepping at 794 of 1500 points at ff_cold.
      - minor
@@ -476,23 +479,27 @@ blocks as schematics. The CI figures are those of the closing CI run named in th
      - A settled run starts with reset held and VOUT 40 mV under the trip; its post script
        rejects it unless the log shows a clean operating point and every ``.ic`` node began within
        5 mV of its setting. Start-up, bias, open-pin and sequencing runs ramp their supplies.
-     - Known-answer tests in ``tests/test_post.py``; every settled run in CI passed the check.
+     - Known-answer tests in ``tests/test_post.py``; every settled run of the CI on ad7d40d
+       passed the check.
    * - C10
      - The output capacitor sits past the 5.0 V to which the kit states its MIM model valid, and
        nothing reported it.
      - medium
      - Every rail run prints each group of MIM plates' highest voltage against 5.0 V, and
        vcap_max_v.
-     - ``load_step`` at ff_hot: the output capacitor reaches 5.048 V, 48 mV past 5.0 V.
+     - CI on ad7d40d: the output capacitor reaches 5.093 V (test_modes, ff_hot), 93 mV past
+       5.0 V.
    * - C11
      - With VDD 10 us behind VIN, a phase-generator stack node rang to -2.72 V under the plain
        trapezoidal rule, a 6.47 V gate stress, because only the test-mode bench damped it.
      - serious
      - One integration setting (``benches/include/integration.spice``: xmu=0.3 and KLU) for every
-       rail bench and the trip search, and a ``sequencing`` bench: VDD 5 us after VIN with a
-       second reset while regulating, and VIN 5 us after VDD.
-     - ``sequencing``: start-up 10.30 us at ss_cold and 4.30 us at ff_cold (2.10 and 0.80 us
-       after the second reset), highest gate voltage 4.99 V and 5.06 V.
+       rail bench and the trip search, and a ``sequencing`` bench: VDD 3 us after VIN with a
+       second reset while regulating, and VIN 3 us after VDD. The damped rule reads the
+       efficiency about 3 points low (note integration_setting), which stays listed.
+     - CI on ad7d40d, ``sequencing``: start-up 10.30 us at ss_cold and 4.30 us at ff_cold (2.10
+       and 0.60 us after the second reset), highest gate voltage 4.99 V and 5.05 V.
+       ``regulation`` at tt, 3.3 V, 300 uA: efficiency 65.08 % damped against 68.36 % plain.
    * - C12
      - ``make main`` ran for 394 s and printed nothing for its last 313 s, then gave no picture.
      - minor

@@ -56,12 +56,33 @@ the single-branch modes the rail still regulates, with half the pump's strength.
 
 | Pin | Open-circuit state | Result |
 |---|---|---|
-| TEST1, TEST0 | pulled to VSS by 0.4 to 1.8 uA (a 0.42/20 um NMOS on VDD) | normal operation (mode 00) |
+| TEST1, TEST0 | pulled to VSS by 0.4 to 1.8 uA (a 0.42/20 um NMOS on VDD) | normal operation (mode 00), also while the supplies ramp |
 | RESET_N | pulled to VSS the same way | reset held: clock masked, VOUT at its precharge level |
 | VREF, IBIAS | no pull | with IBIAS absent the comparator reads above, so the pump stays masked |
 
 Driven high, each pull-down draws at most 1.8 uA, so a 1 kOhm driver loses under 2 mV. The
-current from a RESET_N driver held high is counted in the no-load current.
+current from a RESET_N driver held high is counted in the no-load current. The open-pin bench
+leaves the three pins behind 1 TOhm with 1.5 pF of pad each and runs the tester's clock from
+t = 0, through the supply ramp: no GCLK pulse appeared at any corner, and every open pin stayed
+under 0.2 mV after reset release.
+
+### With one supply absent
+
+Levels 1 us before the later supply starts to ramp, at 300 uA, with RESET_N driven low, from the
+`sequencing` bench of the CI run on ad7d40d (ss_cold and ff_cold):
+
+| Node | VIN up, VDD absent | VDD up, VIN absent |
+|---|---|---|
+| VOUT | precharged, 2.31 V (ss_cold, VIN 3.0 V) to 2.96 V (ff_cold, VIN 3.6 V) | 0 V |
+| BOTA | at VIN (3.00 V, 3.60 V) | 0 V |
+| BOTB | 0 V | 0 V |
+| CMP | 0 V | 0 V |
+| TAP | 0.28 to 0.36 V behind the tester's 1 GOhm: the test mux's shifter has no defined state without VDD, so the mux can conduct | 0 V |
+
+Either order is safe: after both supplies are up and reset is released, the rail starts in
+10.3 us (ss_cold) and 4.3 us (ff_cold), as it does from a common ramp, and after a 2 us reset while
+regulating it is back in the window in 2.1 and 0.6 us. No gate saw more than 5.05 V through
+either sequence. Hold RESET_N low until both supplies are up, as in the application circuit.
 
 ## Electrical characteristics
 
@@ -71,27 +92,40 @@ otherwise. Minimum and maximum are taken over the four corners tt (3.3 V, 1.8 V,
 ff_cold (3.6 V, 1.98 V, -40 C, low MIM and poly) and over every supply and load point that the row
 names; typical is tt. "Rail" means the whole rail on transistors in ngspice, with the sense core
 extracted (capacitance only), the control logic as its routed netlist and the other blocks as
-schematics, from one `.ci/run` on commit 354e5c8 (`signoff run signoff/kahlift.toml`); the bench
+schematics, from one `.ci/run` on a clean clone of commit ad7d40d (`signoff run signoff/kahlift.toml`); the bench
 is named after the slash. "Model" means the loop model in `kahlift/model.py`, fed by its block
 simulations in the same run.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Mean output | after settling | 4.961 | 4.965 to 4.992 | 4.992 | V | rail / regulation |
-| Ripple, peak to peak | after settling | 47.5 | 47.6 to 126.6 | 131.4 | mV | rail / regulation |
-| Ripple, gate driver switching at 250 kHz | 300 uA | 62.6 | 79.5 to 129.3 | 163.3 | mV | rail / switching |
-| Load-step error | start-up at 10 uA, step to 300 uA and back | 15.8 | 30.3 | 38.2 | mV | rail / load_step |
+| Mean output | after settling | 4.961 | 4.966 to 4.992 | 4.993 | V | rail / regulation |
+| Ripple, peak to peak | after settling, 20 us window | 47.4 | 47.7 to 126.5 | 133.3 | mV | rail / regulation |
+| Ripple, worst over 1300 skip cycles | VIN 3.6 V, 300 uA | | 137.5 | 137.8 | mV | model / model, model_spread |
+| Ripple, gate driver switching at 250 kHz | 300 uA | 73.3 | 74.1 to 128.3 | 131.4 | mV | rail / switching |
+| Load-step error | 10 uA, step to 300 uA and back | 19.4 | 29.5 | 37.7 | mV | rail / load_step |
 | Start-up to within 5.00 V +-100 mV | 300 uA, from reset release | 3.3 | 5.6 | 10.3 | us | rail / startup |
-| Efficiency | 300 uA, VIN 3.3 V, from VIN and VDD | 67.9 | 68.5 | 69.0 | % | rail / regulation |
-| No-load current | VIN 3.3 V, VIN, VDD and RESET_N together | | 25.5 | | uA | rail / regulation |
-| Static trip | nominal devices, mux off | 4966.1 | | 4971.1 | mV | rail / trip_static |
-| Trip sigma, untrimmed | 30 mismatch samples (seeds 1 to 30) | | 10.42 | | mV | rail / trip_static |
-| Trip sigma, untrimmed | 300 samples, extracted core alone, one run outside CI | | 9.67 | | mV | sense core / make trip_sigma_300 |
+| Start-up, either supply order or a second reset | 300 uA, ss_cold and ff_cold | 0.6 | | 10.3 | us | rail / sequencing |
+| Efficiency | 300 uA, VIN 3.3 V, from VIN and VDD | 64.3 | 65.1 | 65.6 | % | rail / regulation |
+| Efficiency, plain trapezoidal rule | 300 uA, VIN 3.3 V | | 68.4 | | % | rail / regulation, one run |
+| No-load current | VIN 3.3 V, VIN, VDD and RESET_N together | | 26.0 | | uA | rail / regulation |
+| Static trip | nominal devices, mux off | 4966.1 | 4969.6 | 4971.1 | mV | rail / trip_static |
+| Trip sigma, untrimmed | 30 mismatch samples (seeds 1 to 30) | | 9.55 | | mV | rail / trip_static |
+| Trip sigma, untrimmed | 300 samples, the earlier sense layout alone, one run outside CI | | 9.67 | | mV | sense core / make trip_sigma_300 |
 | Comparator offset, systematic | nominal devices, DC sweeps of the extracted core | | -1.85 | | mV | rail / yield |
 | Trip yield within nominal +-50 mV | 10^6 draws | | 99.99 | | % | model / yield |
-| Trip search against static trip | mode 01, tester sequence below | 0.45 | | 0.79 | mV | rail / trip_search |
-| Mean output, open TEST pins | 300 uA | 4.961 | | 4.984 | V | rail / open_pins |
-| VOUT with IBIAS missing or late | VIN 3.6 V | 5.03 | 5.05 | 5.08 | V | rail / startup_bias |
+| Trip search against static trip | mode 01, tester sequence below | 0.45 | 0.79 | 0.79 | mV | rail / trip_search |
+| Mean output, open TEST pins | 300 uA | 4.962 | 4.971 | 4.979 | V | rail / open_pins |
+| VOUT with IBIAS missing or late | VIN 3.6 V | 5.03 | 5.05 | 5.05 | V | rail / startup_bias |
+
+Every rail run integrates with the damped trapezoidal rule, which keeps bare stack nodes from
+ringing. It reads the efficiency about 3 points low: with steps seven times tighter the damped
+figure at typical rises from 65.1 to 66.3 % while the plain rule's stays at 68.4 to 68.7 %, so the
+row above is a lower bound.
+
+The transistors' ripple comes from 20 us windows. A burst that starts just after a sampling edge
+runs one clock pulse longer, and other windows of the ff_cold corner reached 155 to 163 mV in
+earlier runs. The model's worst over many skip cycles stays at 137.8 mV because the model never
+runs that longer burst, so for design margin take the transistors' 163 mV.
 
 The comparator noise is an estimate from ngspice's `.noise` at the trip, because ngspice has no
 periodic noise analysis and its devices are silent in transient. It is the PRE node's output noise
@@ -99,7 +133,7 @@ from 1 kHz to 10 GHz, referred to VOUT by the preamp's static gain. The divider'
 make 44 % of it. The trip yield extends a Gaussian fitted to 60 samples of the extracted core, so
 its tail is an extrapolation.
 
-The model's ripple at 300 uA, typical, lies within 9.3 % of the transistors' at VIN 3.0, 3.3 and
+The model's ripple at 300 uA, typical, lies within 8.8 % of the transistors' at VIN 3.0, 3.3 and
 3.6 V (model bench in the same run).
 
 ## Absolute maximum ratings
@@ -113,6 +147,7 @@ bench drove VIN above 3.6 V, VDD above 1.98 V or the temperature beyond -40 to 1
 | VDD | 1.98 V | |
 | Gate to any terminal, every g5v0d10v5 device | 5.5 V | 5.09 V (test_modes, ff_hot) |
 | Junction, including wells and deep n-well to substrate | 10.5 V | 6.11 V (test_modes, ff_hot) |
+| Output capacitor (cap_mim_m3_1, VOUT to VSS) | 5.0 V, the kit's model range | 5.093 V (test_modes, ff_hot) |
 | VOUT forced in mode 01 | 4.87 to 5.07 V as searched | |
 
 ## Supply current and decoupling
@@ -129,7 +164,7 @@ edges.
 
 | Item | Area |
 |---|---|
-| Drawn sense core (divider, comparator, bias and leaker) | 20221 um^2 |
+| Drawn sense core (divider, comparator, bias and leaker) | 18479 um^2 |
 | Flying capacitors, 2 x 25 pF of cap_mim_m3_1 (10 plates of 50 x 50 um) | 25000 um^2 of plate |
 | Output capacitor, 2.0 nF of cap_mim_m3_1 (100 plates of 100 x 100 um) | 1.0 mm^2 of plate |
 
@@ -154,7 +189,7 @@ as "VOUT is above the trip".
 5. Wait 10 us and repeat from step 4, ten steps in all.
 6. The trip is the middle of the last bounds, to 0.2 mV (0.2 V over 2^10).
 
-`kahlift/trip_search.py` runs this sequence on the whole rail. It ends within 0.76 mV of the
+`kahlift/trip_search.py` runs this sequence on the whole rail. It ends within 0.79 mV of the
 static trip at every corner (table above).
 
 ## Application circuit
