@@ -457,7 +457,10 @@ blocks as schematics. The CI figures are those of the closing CI run named in th
      - minor
      - Steps labelled at VOUT and at the tap; ``make crossings`` rerun with the rail's start-up
        and regulation rows added; a known-answer test with 100 uA from the reset driver.
-     - ``doc/crossings.md``; misses listed in ``signoff/pending``; pytest.
+     - ``make crossings`` on f94beee (``doc/crossings.md``): every block row met at every
+       crossing, start-up met in all 22 runs (at most 10.30 us, gate at most 5.05 V), and 42 of
+       44 regulation runs met; the two at sf_cold, 300 uA were rejected by the flip-flop rule
+       and are listed (note crossing_sf_cold_sample). The precharge level's row is gone.
    * - C7
      - Stacking cap_mim_m3_2 over cap_mim_m3_1 would halve the output capacitor's area, but the
        specification names cap_mim_m3_1.

@@ -106,6 +106,12 @@ plain rule gives 68.4 % where the rail's setting gives 65.1 %, and tighter steps
 figure toward the plain one (note integration_setting, listed in `signoff/pending`). The regulation, switching, load-step and test-mode runs start settled, and their post
 script proves that the operating point converged and that each initial condition held.
 
+`make crossings` (outside CI) ran every block's shortest bench and the rail's start-up and
+regulation at the eleven crossings that the corners leave out (`doc/crossings.md`). Every block
+row and every start-up met its limit. Two of the 44 regulation runs, both at sf_cold and 300 uA,
+gave no figure, because the sampling flip-flop changed while CLK was low (note
+crossing_sf_cold_sample, listed in `signoff/pending`).
+
 The whole `.ci/run` took 1740 s on 8 cores and 11,827 CPU seconds (spec 1590 s, faults 61 s). Note
 ci_cpu_budget gives the CPU of each bench before and after the cuts.
 

@@ -10,4 +10,4 @@ comparator_dc reads the leaker currents with `@m.xsense.xmkl1...[id]` and `@m.xs
 
 ## Fix
 
-Not made here, because both decks belong to other blocks. comparator_dc needs its two leaker probes taken out of the crossings copy or read from nets rather than device names. ctrl_tran needs the window's upper index held at `length(v(gclk)) - 1`. Until then the rows of both benches stand as not measured in `doc/crossings.md`.
+comparator_dc no longer reads device currents, and ctrl_tran holds the window's upper index at `length(v(gclk)) - 1`. In the run of `make crossings` on f94beee every block row was measured at every crossing and met.
