@@ -411,8 +411,9 @@ blocks as schematics. The CI figures are those of the closing CI run named in th
        20 switch fingers are one kit device with m=20. No row is dropped and no locked point is
        skipped.
      - CI on a clean clone of ad7d40d: 1740 s on 8 cores and 11,827 CPU seconds, both
-       configurations SIGNOFF PASS (note ci_cpu_budget gives each bench before and after). The
-       first attempt (341924f) took 1844 s and 12,559 CPU seconds.
+       configurations SIGNOFF PASS (note ci_cpu_budget gives each bench before and after); on
+       43da2c3, 1673 s and 11,182 CPU seconds. The first attempt (341924f) took 1844 s and
+       12,559 CPU seconds.
    * - C2
      - The ripple row's 20 us window at ff_cold, 3.6 V, 300 uA may hold no burst that runs one
        pulse longer; other windows reached 155 to 163 mV.

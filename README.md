@@ -112,8 +112,10 @@ row and every start-up met its limit. Two of the 44 regulation runs, both at sf_
 gave no figure, because the sampling flip-flop changed while CLK was low (note
 crossing_sf_cold_sample, listed in `signoff/pending`).
 
-The whole `.ci/run` took 1740 s on 8 cores and 11,827 CPU seconds (spec 1590 s, faults 61 s). Note
-ci_cpu_budget gives the CPU of each bench before and after the cuts.
+The whole `.ci/run` took 1740 s on 8 cores and 11,827 CPU seconds (spec 1590 s, faults 61 s). A
+later `.ci/run` on a clean clone of 43da2c3, whose commits since ad7d40d change documents, the
+pending list and how the flip-flop check is called, printed the same figures in 1673 s and 11,182
+CPU seconds. Note ci_cpu_budget gives the CPU of each bench before and after the cuts.
 
 ## Using it
 
@@ -136,8 +138,8 @@ Run the tests, then the whole sign-off of both configurations:
 
 `make check` builds the control logic and the sense core's GDS, runs pytest on the measurement code,
 then `signoff run signoff/sense.toml` (the drawn core alone) and `signoff run signoff/kahlift.toml`
-(the rail) side by side, each logging to `build/signoff_NAME.log`. A whole `.ci/run` took 1740 s on
-8 cores and 11,827 CPU seconds, which it prints at its end.
+(the rail) side by side, each logging to `build/signoff_NAME.log`. A whole `.ci/run` took 1673 to
+1740 s on 8 cores and 11,182 to 11,827 CPU seconds, which it prints at its end.
 
 Other targets:
 

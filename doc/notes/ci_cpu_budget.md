@@ -22,7 +22,7 @@ The tester clock's points along each rising edge (note flop_race_in_transient) c
 
 ## Runs
 
-The first clean-clone CI of these changes (341924f) passed the spec rows but took 1844 s and 12,559 CPU seconds, and two faults could not apply their patch to the folded sense layout. The test-mode, switching, start-up and sequencing runs were then cut to their windows, the pump's fingers merged and the model's latency step relaxed. The second (ad7d40d) printed SIGNOFF PASS for both configurations in 1740 s with 11,827 CPU seconds (bash `times` at the end of `.ci/run`).
+The first clean-clone CI of these changes (341924f) passed the spec rows but took 1844 s and 12,559 CPU seconds, and two faults could not apply their patch to the folded sense layout. The test-mode, switching, start-up and sequencing runs were then cut to their windows, the pump's fingers merged and the model's latency step relaxed. The second (ad7d40d) printed SIGNOFF PASS for both configurations in 1740 s with 11,827 CPU seconds (bash `times` at the end of `.ci/run`), and a third on 43da2c3 printed the same figures in 1673 s with 11,182 CPU seconds. The CPU seconds of a run move by several percent with the way the runs happen to overlap.
 
 CPU seconds by bench in that run, summed over its runs: ngspice's analysis time for the deck benches (printed as cpu_s by the post script), and wall time from the run folders for the command benches (each runs two ngspice jobs at once). Before is the tool notes' measurement on 46492f6. Both were taken with about eight runs sharing the 8 cores, which raises a run's CPU time by up to 75 % over the same run alone.
 
