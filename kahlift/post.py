@@ -10,7 +10,7 @@ import numpy as np
 from . import waveform
 from .rawfile import read_raw
 from .netlist import high_voltage_devices
-from .stress import capacitor_voltages, run_stress, worst
+from .stress import capacitor_voltages, merged_stress, worst
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
           "f": 1e-15}
@@ -427,7 +427,8 @@ def main(argv=None):
     if parameters.get("settled") == 1:
         check_settled_start(log_text, initial_conditions(deck, parameters), runs[0])
         print("post: settled start, operating point converged and every .ic node began where it was set")
-    stress = run_stress(deck, runs, [arguments.folder, os.getcwd()])
+    devices = high_voltage_devices(deck, [arguments.folder, os.getcwd()])
+    stress = merged_stress(devices, runs)
     vgate, gate_device, vjunction, junction_device = worst(stress)
     figures["vgate_max_v"] = vgate
     figures["vjunction_max_v"] = vjunction
@@ -438,7 +439,7 @@ def main(argv=None):
     figures["top_swing_max_v"] = max(top_swing(waves) for waves in runs)
 
     # Report the MIM capacitors against the voltage up to which the kit states their model valid
-    capacitors = capacitor_voltages(high_voltage_devices(deck, [arguments.folder, os.getcwd()]), runs)
+    capacitors = capacitor_voltages(devices, runs)
     for (top, bottom), (volts, count) in sorted(capacitors.items()):
         print(f"capacitor {top} to {bottom}, {count} plates: {volts:.3f} V, "
               f"{1e3 * (volts - MIM_RATED_V):+.0f} mV against the model's {MIM_RATED_V} V")

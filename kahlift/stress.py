@@ -63,7 +63,11 @@ def worst(stress, prefix=""):
 
 def run_stress(deck, wave_sets, search=()):
     """Per-device gate and junction maxima over every run of a deck."""
-    devices = high_voltage_devices(deck, search)
+    return merged_stress(high_voltage_devices(deck, search), wave_sets)
+
+
+def merged_stress(devices, wave_sets):
+    """Per-device gate and junction maxima of the listed devices over every run."""
     merged = {}
     for waves in wave_sets:
         for path, (gate, junction, _, _) in device_stress(devices, waves).items():
