@@ -27,7 +27,7 @@ PDK_ROOT ?= /opt/pdk
 FLOW_HOME ?= /opt/orfs/flow
 export PDK_ROOT FLOW_HOME
 CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
-RAIL_NETLISTS := spice/kahlift.spice spice/pump.spice spice/phase_gen.spice spice/level_up.spice spice/pulldown.spice \
+RAIL_NETLISTS := spice/kahlift.spice spice/pump.spice spice/cout.spice spice/phase_gen.spice spice/level_up.spice spice/pulldown.spice \
 	spice/level_down.spice spice/sense.spice spice/test_mux.spice \
 	$(BUILD)/ctrl/ctrl.spice benches/include/load.spice
 IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1 $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
@@ -83,12 +83,14 @@ $(BUILD)/ctrl/ctrl.json: $(BUILD)/flow/flow.stamp scripts/synth_ctrl.tcl
 $(BUILD)/ctrl/ctrl.spice: $(BUILD)/ctrl/ctrl.json scripts/netlist_ctrl.py
 	$(PYTHON) scripts/netlist_ctrl.py $< $@ --cells $(BUILD)/ctrl/ctrl_cells.spice
 
-# Draw the sense core
-layout: $(BUILD)/gds/sense.gds
+# Draw every drawn block, each by its own script with the shared parts
+DRAWN := sense pump cout phase_gen
 
-$(BUILD)/gds/sense.gds: layout/sense.py
+layout: $(DRAWN:%=$(BUILD)/gds/%.gds)
+
+$(BUILD)/gds/%.gds: layout/%.py layout/parts.py
 	@mkdir -p $(BUILD)/gds
-	$(PYTHON) layout/sense.py $@
+	$(PYTHON) layout/$*.py $@
 
 # Draw the picture of the sense core for the documents
 picture: doc/img/sense_layout.png

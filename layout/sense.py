@@ -1,35 +1,15 @@
 """Kahlift sense core layout"""
 
+import os
 import sys
 
 import gdstk
 
-# Layers, from the kit's KLayout layer properties
-NWELL = (64, 20)
-DIFF = (65, 20)
-TAP = (65, 44)
-POLY = (66, 20)
-POLY_RES = (66, 13)
-LICON = (66, 44)
-LI = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
-VIA1 = (68, 44)
-MET2 = (69, 20)
-VIA2 = (69, 44)
-MET3 = (70, 20)
-VIA3 = (70, 44)
-MET3_PIN = (70, 16)
-MET4 = (71, 20)
-MET4_PIN = (71, 16)
-CAPM = (89, 44)
-NSDM = (93, 44)
-PSDM = (94, 20)
-NPC = (95, 20)
-HVI = (75, 20)
-HVNTM = (125, 20)
-RPM = (86, 20)
-BOUNDARY = (235, 4)
+# Layers and helpers shared with the other blocks
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import parts  # noqa: E402
+from parts import (BOUNDARY, CAPM, DIFF, HVI, HVNTM, LI, LICON, MCON, MET1, MET2, MET3, MET3_PIN,  # noqa: E402
+                   MET4, MET4_PIN, NPC, NSDM, NWELL, POLY, POLY_RES, PSDM, RPM, TAP, VIA3, Device)
 
 # Fill blockage, with the numbers of the kit's Magic technology (FILLOBSFOM, FILLOBSPOLY,
 # FILLOBSM1 to FILLOBSM4), which its KLayout layer properties and LVS deck repeat. Met2
@@ -73,21 +53,12 @@ UNIT_PITCH = 1.8
 STACK_NODES = ("KR1", "KR2", "KS1", "KS2", "KS3")
 STACK_PLATE = (8.0, 2.0)
 
-cell = gdstk.Cell("sense")
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def box(layer, x0, y0, x1, y1):
-    x0, x1 = sorted((snap(x0), snap(x1)))
-    y0, y1 = sorted((snap(y0), snap(y1)))
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-
-
-def label(layer, text, x, y):
-    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=layer[1]))
+drawing = parts.Drawing("sense")
+box = drawing.box
+label = drawing.label
+cut_line = drawing.cut_line
+via_stack = drawing.via_stack
+tap_ring = drawing.tap_ring
 
 
 def fill_block(x0, y0, x1, y1):
@@ -95,154 +66,21 @@ def fill_block(x0, y0, x1, y1):
 
     Magic also reads diff and poly blockage as an obstruction on its active plane, which
     replaces any poly or diffusion under it, so these leave out the drawn diff, tap and poly."""
-    area = gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)))
+    area = gdstk.rectangle((parts.snap(x0), parts.snap(y0)), (parts.snap(x1), parts.snap(y1)))
     for layer in FILL_BLOCK_OVER:
         box(layer, x0, y0, x1, y1)
 
     # Leave the clearance around the wires, and the devices out of diff and poly. Slivers
     # under 1 um^2 are dropped, as Magic holds them to the metal's minimum area.
     def drawn(*layers):
-        return [polygon for layer in layers for polygon in cell.get_polygons(layer=layer[0], datatype=layer[1])]
+        return [polygon for layer in layers for polygon in drawing.cell.get_polygons(layer=layer[0], datatype=layer[1])]
 
     wires = gdstk.offset(drawn(LI, MET1, MET2, MET3, MET4), FILL_CLEARANCE)
     devices = drawn(DIFF, TAP, POLY)
     for layer in FILL_BLOCK_UNDER:
         cut = wires + devices if layer in ((22, 24), (33, 24)) else wires
         pieces = gdstk.boolean(area, cut, "not", layer=layer[0], datatype=layer[1])
-        cell.add(*[piece for piece in pieces if piece.area() >= 1.0])
-
-
-def cut_line(layer, size, pitch, low, high, across, vertical=False):
-    """Centre a line of square cuts between low and high, at `across` on the other axis."""
-    count = max(1, int((high - low - size) / pitch + 1e-6) + 1)
-    start = snap((low + high) / 2 - ((count - 1) * pitch + size) / 2)
-    for index in range(count):
-        along = start + index * pitch
-        if vertical:
-            box(layer, across, along, across + size, along + size)
-        else:
-            box(layer, along, across, along + size, across + size)
-
-
-def via_stack(x, y, low, high):
-    """Stack vias from metal `low` up to metal `high` (1 is met1) centred on x, y."""
-    pads = {1: (MET1, 0.13, 0.16), 2: (MET2, 0.185, 0.185), 3: (MET3, 0.2, 0.2), 4: (MET4, 0.2, 0.2)}
-    cuts = {1: (VIA1, 0.075), 2: (VIA2, 0.1), 3: (VIA3, 0.1)}
-    for level in range(low, high + 1):
-        layer, half_x, half_y = pads[level]
-        box(layer, x - half_x, y - half_y, x + half_x, y + half_y)
-    for level in range(low, high):
-        layer, half = cuts[level]
-        box(layer, x - half, y - half, x + half, y + half)
-
-
-def tap_ring(x0, y0, x1, y1, implant, below=(), above=()):
-    """Draw a tap ring contacted along its whole length.
-
-    The sides are met1 where no stub crosses them. Stubs cross the bottom and top sides
-    at the x positions in below and above, so those sides carry met2 on met1 pads set
-    between the stubs."""
-    for a, b, c, d in ((x0, y0, x1, y0 + 0.29), (x0, y1 - 0.29, x1, y1),
-                       (x0, y0, x0 + 0.29, y1), (x1 - 0.29, y0, x1, y1)):
-        box(TAP, a, b, c, d)
-        across = 0.06 if c - a < 1 else 0.0
-        along = 0.06 if d - b < 1 else 0.0
-        box(LI, a + across, b + along, c - across, d - along)
-        box(implant, a - 0.125, b - 0.125, c + 0.125, d + 0.125)
-    cut_line(LICON, 0.17, 0.5, x0 + 0.5, x1 - 0.5, y0 + 0.06)
-    cut_line(LICON, 0.17, 0.5, x0 + 0.5, x1 - 0.5, y1 - 0.23)
-    cut_line(LICON, 0.17, 0.5, y0 + 0.5, y1 - 0.5, x0 + 0.06, vertical=True)
-    cut_line(LICON, 0.17, 0.5, y0 + 0.5, y1 - 0.5, x1 - 0.23, vertical=True)
-
-    # left and right sides on met1
-    for x in (x0, x1 - 0.29):
-        cut_line(MCON, 0.17, 0.36, y0 + 0.1, y1 - 0.1, x + 0.06, vertical=True)
-        box(MET1, x + 0.015, y0, x + 0.275, y1)
-
-    # bottom and top sides on met2, through pads between the stubs
-    for y, stubs in ((y0, below), (y1 - 0.29, above)):
-        x = x0 + 1.0
-        while x < x1 - 1.0:
-            if all(abs(x - stub) >= 0.5 for stub in stubs):
-                box(MCON, x - 0.085, y + 0.06, x + 0.085, y + 0.23)
-                box(MET1, x - 0.16, y, x + 0.16, y + 0.29)
-                box(VIA1, x - 0.075, y + 0.07, x + 0.075, y + 0.22)
-            x += 1.0
-        box(MET2, x0 + 0.5, y, x1 - 0.5, y + 0.29)
-    return (x0 + 0.145, y1 - 0.145)
-
-
-class Device:
-    """A g5v0d10v5 transistor on its own diffusion, with the gate contact on the near side.
-
-    With tie set, a met1 jumper joins the gate contact to the right terminal, and only
-    one of them gets a stub: tie="drain" keeps the gate's, tie="gate" keeps the terminal's."""
-
-    def __init__(self, left, gate, right, w, l, gate_shift=0.0, tie=None):
-        self.left, self.gate, self.right = left, gate, right
-        self.w, self.l = w, l
-        self.gate_shift = gate_shift
-        self.tie = tie
-        if tie and gate != right:
-            raise SystemExit(f"cannot tie gate {gate} to terminal {right}")
-        self.width = l + 0.58
-        self.x = 0.0
-
-    def gate_x(self):
-        return self.x + 0.29 + self.l / 2 + self.gate_shift
-
-    def draw(self, base, flipped):
-        """Draw with the diffusion edge next to the gate contact at y = base.
-
-        Returns the pins as (x, anchor y, net, +1 for a stub going up or -1 for down)."""
-        sign = -1 if flipped else 1
-        x, w, l = self.x, self.w, self.l
-
-        def local(layer, x0, y0, x1, y1):
-            box(layer, x + x0, base + sign * y0, x + x1, base + sign * y1)
-
-        # diffusion and gate, with 0.29 um source and drain as in the schematic's ad and as
-        local(DIFF, 0, 0, l + 0.58, w)
-        local(POLY, 0.29, -0.485, 0.29 + l, w + 0.2)
-
-        # gate contact
-        li_left, li_right = 0.44, l + 0.14
-        count = max(1, int((li_right - li_left - 0.33) / 0.34 + 1e-6) + 1)
-        start = (li_left + li_right) / 2 - ((count - 1) * 0.34 + 0.17) / 2
-        for index in range(count):
-            left = start + index * 0.34
-            local(LICON, left, -0.405, left + 0.17, -0.235)
-        local(LI, li_left, -0.485, li_right, -0.155)
-        local(NPC, start - 0.1, -0.505, start + (count - 1) * 0.34 + 0.27, -0.135)
-        centre = self.gate_x() - x
-        local(MCON, centre - 0.085, -0.405, centre + 0.085, -0.235)
-        local(MET1, centre - 0.13, -0.465, centre + 0.13, -0.175)
-        pins = [] if self.tie == "gate" else [(x + centre, base - sign * 0.32, self.gate, -sign)]
-
-        # source and drain contacts
-        count = max(1, int((w - 0.29) / 0.34 + 1e-6) + 1)
-        first = w / 2 - ((count - 1) * 0.34 + 0.17) / 2
-        last = first + (count - 1) * 0.34 + 0.17
-        mcon_count = max(1, int((last - first - 0.01) / 0.36 + 1e-6) + 1)
-        mcon_first = (first + last) / 2 - ((mcon_count - 1) * 0.36 + 0.17) / 2
-        mcon_last = mcon_first + (mcon_count - 1) * 0.36 + 0.17
-        for offset, net in ((0.0, self.left), (l + 0.29, self.right)):
-            for index in range(count):
-                bottom = first + index * 0.34
-                local(LICON, offset + 0.06, bottom, offset + 0.23, bottom + 0.17)
-            local(LI, offset + 0.06, first - 0.08, offset + 0.23, last + 0.08)
-            for index in range(mcon_count):
-                bottom = mcon_first + index * 0.36
-                local(MCON, offset + 0.06, bottom, offset + 0.23, bottom + 0.17)
-            local(MET1, offset + 0.015, mcon_first - 0.06, offset + 0.275, mcon_last + 0.06)
-            if offset == 0.0 or self.tie != "drain":
-                pins.append((x + offset + 0.145, base + sign * (mcon_last - 0.1), net, sign))
-
-        # jumper from the right terminal down the diffusion edge to the gate contact
-        if self.tie:
-            local(MET1, l + 0.305, -0.465, l + 0.565, mcon_first)
-            local(MET1, centre - 0.13, -0.465, l + 0.565, -0.175)
-        return pins
+        drawing.cell.add(*[piece for piece in pieces if piece.area() >= 1.0])
 
 
 class Channel:
@@ -351,7 +189,7 @@ class Group:
                 y = base + tallest + beyond
             self.bases.append(base)
             for device in devices:
-                for x, anchor, net, side in device.draw(base, flipped):
+                for x, anchor, net, side in device.draw(drawing, base, flipped):
                     if net in STACK_NODES:
                         plates.setdefault(net, []).append((x, anchor, base, flipped, tallest))
                     else:
@@ -465,10 +303,9 @@ def divider(x0, y0):
 
 def measure(group, spine_x):
     """Return the height of a group by drawing it once into a scratch cell."""
-    global cell
-    kept, cell = cell, gdstk.Cell("scratch")
+    kept, drawing.cell = drawing.cell, gdstk.Cell("scratch")
     height = group.draw(0.0, spine_x, {})
-    cell = kept
+    drawing.cell = kept
     return height
 
 
@@ -619,7 +456,7 @@ def build():
 
     # spine, with every port and spine net labelled on it
     print("drawing the spine and the ports")
-    (left, bottom), (right, top) = cell.bounding_box()
+    (left, bottom), (right, top) = drawing.cell.bounding_box()
     strap_top = bottom - 0.6
     strap_bottom = strap_top - 1.6 * len(SUPPLIES) + 0.6
     top += 0.6
@@ -654,12 +491,12 @@ def build():
     for group in (mirror, pair):
         fill_block(*group.bounds)
 
-    extent = cell.bounding_box()
+    extent = drawing.cell.bounding_box()
     box(BOUNDARY, *extent[0], *extent[1])
 
 
 build()
 library = gdstk.Library("kahlift_sense")
-library.add(cell)
+library.add(drawing.cell)
 library.write_gds(sys.argv[1])
 print(f"wrote {sys.argv[1]}")

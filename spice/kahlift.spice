@@ -20,6 +20,17 @@ xshift_mux VDD VIN VSS MUX_EN MUXH MUXHB level_up
 * pump and its drivers
 xphase VIN VSS CKH ENAH ENBH BOTA BOTB phase_gen
 xpump VIN VOUT BOTA BOTB VSS pump
+xcout VOUT VSS cout
+
+* Deep n-well junction of the pump
+* The pump's one deep n-well, on VIN, holds the p-wells of N1, N2 and the
+* precharge device, all on VIN, so its p-well junctions sit at zero bias and are
+* left out. Its junction to the substrate is placed here and not in the pump,
+* because the kit's extraction produces that junction only for photodiodes: the
+* drawn pump yields no device for it. The kit's parasitic_diode_pw2dn has a fixed
+* series resistance with no override and stalls the transient wherever its anode
+* is not ground; this one has its anode on VSS and runs.
+xddn VSS VIN sky130_fd_pr__model__parasitic__diode_ps2dn area=8200 perim=364 $ 82x100 um, the p-wells, their spacing and the n-well ring
 
 * sense path
 xsense VOUT VIN VSS VREF IBIAS TAPI ABOVEH sense

@@ -38,108 +38,6 @@ XCFB_5 TOPB BOTB sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 CWA BOTA VSS 0.16p
 CWB BOTB VSS 0.16p
 
-* Output capacitor
-XCO_1 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 100x 20.06 pF, 2.0 nF
-XCO_2 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_3 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_4 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_5 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_6 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_7 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_8 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_9 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_10 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_11 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_12 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_13 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_14 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_15 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_16 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_17 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_18 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_19 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_20 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_21 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_22 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_23 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_24 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_25 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_26 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_27 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_28 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_29 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_30 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_31 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_32 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_33 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_34 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_35 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_36 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_37 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_38 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_39 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_40 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_41 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_42 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_43 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_44 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_45 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_46 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_47 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_48 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_49 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_50 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_51 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_52 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_53 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_54 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_55 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_56 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_57 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_58 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_59 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_60 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_61 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_62 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_63 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_64 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_65 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_66 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_67 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_68 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_69 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_70 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_71 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_72 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_73 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_74 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_75 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_76 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_77 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_78 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_79 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_80 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_81 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_82 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_83 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_84 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_85 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_86 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_87 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_88 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_89 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_90 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_91 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_92 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_93 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_94 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_95 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_96 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_97 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_98 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_99 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCO_100 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-
 * Precharge device
 * Gate, drain and body on VIN, source on VOUT, in an isolated p-well on VIN inside
 * the switches' deep n-well. Below VIN the channel and the source junction both
@@ -148,13 +46,4 @@ XCO_100 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * junction diode is not used here, because ngspice 45 steps the forward sidewall
 * charge of pw2nd_11v0 and stops the start-up transient.
 XMPRE VIN VIN VOUT VIN sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=20 $ 20x20 um as one kit device with m=20, 0.59 V at 300 uA (tt), 0.68 V at ss -40 C
-
-* Deep n-well junction
-* One deep n-well on VIN holds the p-wells of N1, N2 and the precharge device,
-* all on VIN, so its p-well junctions sit at zero bias and are left out. The
-* kit's parasitic_diode_pw2dn has a fixed series resistance with no override,
-* about 1.6e-13 ohm at the precharge p-well, and stalls the transient wherever its
-* anode is not ground. The substrate junction below has its anode on VSS and runs.
-XDDN VSS VIN sky130_fd_pr__model__parasitic__diode_ps2dn area=8200 perim=364 $ 82x100 um, the p-wells, their spacing and the n-well ring
-
 .ends pump

@@ -8,6 +8,7 @@
 .temp 27
 .include ../../spice/phase_gen.spice
 .include ../../spice/pump.spice
+.include ../../spice/cout.spice
 
 * Supply
 VSUP VSRC 0 {vin_v}
@@ -30,6 +31,7 @@ RENB VIN ENBH 1k
 * Blocks under test
 XG VIN 0 CKH ENAH ENBH BOTA BOTB phase_gen
 XP VIN VOUT BOTA BOTB 0 pump
+XCO VOUT 0 cout
 
 * Load mirror
 * The reference steps from 100 uA to 300 uA at 32 us, so one run gives the
