@@ -47,6 +47,11 @@ BOUNDARY = (235, 4)
 BOT_PIN_Y = 60.0
 BOT_PIN_WIDTH = 8.0
 
+# MIM top plate: met4 frame width, strip width and via3 step along them
+MIM_FRAME = 1.5
+MIM_STRIP = 1.0
+MIM_VIA_STEP = 2.5
+
 PIN_OF = {LI: LI_PIN, MET1: MET1_PIN, MET2: MET2_PIN, MET3: MET3_PIN, MET4: MET4_PIN, MET5: MET5_PIN}
 
 
@@ -146,16 +151,54 @@ class Drawing:
             self.box(MET2, x0 + 0.5, y, x1 - 0.5, y + 0.29)
         return (x0 + 0.145, y1 - 0.145)
 
-    def mim(self, x0, y0, w, l, pitch=2.0):
+    def ring(self, x0, y0, x1, y1, implant):
+        """Draw a tap ring with met1 on all four sides, contacted along its whole length,
+        for a block whose wires cross it on higher metal only."""
+        sides = ((x0, y0, x1, y0 + 0.29, False), (x0, y1 - 0.29, x1, y1, False),
+                 (x0, y0, x0 + 0.29, y1, True), (x1 - 0.29, y0, x1, y1, True))
+        for a, b, c, d, vertical in sides:
+            self.box(TAP, a, b, c, d)
+            self.box(implant, a - 0.125, b - 0.125, c + 0.125, d + 0.125)
+            if vertical:
+                self.box(LI, a + 0.06, b, c - 0.06, d)
+                self.box(MET1, a + 0.015, b, c - 0.015, d)
+                self.cut_line(LICON, 0.17, 0.5, b + 0.5, d - 0.5, a + 0.06, vertical=True)
+                self.cut_line(MCON, 0.17, 0.36, b + 0.5, d - 0.5, a + 0.06, vertical=True)
+            else:
+                self.box(LI, a, b + 0.06, c, d - 0.06)
+                self.box(MET1, a, b + 0.015, c, d - 0.015)
+                self.cut_line(LICON, 0.17, 0.5, a + 0.5, c - 0.5, b + 0.06)
+                self.cut_line(MCON, 0.17, 0.36, a + 0.5, c - 0.5, b + 0.06)
+
+    def mim(self, x0, y0, w, l, pitch=10.0):
         """A cap_mim_m3_1 plate of w by l with its lower left corner at x0, y0.
 
-        The bottom plate (met3) encloses the capm by 0.2 um; the top plate (met4) sits
-        0.2 um inside the capm and reaches it through via3 at `pitch`. The block script
-        joins the met3 border to the bottom net and the met4 to the top net.
-        Returns the met3 rectangle."""
+        The bottom plate (met3) encloses the capm by 0.2 um. The top plate's met4 is a
+        frame 0.2 um inside the capm with strips across it at `pitch`, each on a line of
+        via3. The block script joins the met3 border to the bottom net and the frame to
+        the top net. Returns the met3 rectangle."""
         self.box(CAPM, x0, y0, x0 + w, y0 + l)
-        self.box(MET4, x0 + 0.2, y0 + 0.2, x0 + w - 0.2, y0 + l - 0.2)
-        self.via_array(x0 + 0.2, y0 + 0.2, x0 + w - 0.2, y0 + l - 0.2, 3, 4, pitch)
+
+        # Keep the met4 a frame and strips, not a sheet. Magic does not let the capm
+        # shield met4 from met3, so every um^2 of met4 over the plate adds 84 aF of
+        # overlap that is not in silicon.
+        inner = (x0 + 0.2 + MIM_FRAME, y0 + 0.2 + MIM_FRAME, x0 + w - 0.2 - MIM_FRAME, y0 + l - 0.2 - MIM_FRAME)
+        outer = (x0 + 0.2, y0 + 0.2, x0 + w - 0.2, y0 + l - 0.2)
+        frame = gdstk.boolean(gdstk.rectangle(outer[:2], outer[2:]), gdstk.rectangle(inner[:2], inner[2:]), "not",
+                              layer=MET4[0], datatype=MET4[1])
+        self.cell.add(*frame)
+        middle = MIM_FRAME / 2
+        for y in (outer[1] + middle, outer[3] - middle):
+            self.cut_line(VIA3, 0.2, MIM_VIA_STEP, outer[0] + 0.5, outer[2] - 0.5, y - 0.1)
+        for x in (outer[0] + middle, outer[2] - middle):
+            self.cut_line(VIA3, 0.2, MIM_VIA_STEP, inner[1], inner[3], x - 0.1, vertical=True)
+        count = max(0, int((inner[2] - inner[0]) / pitch + 1e-6) - 1)
+        step = (inner[2] - inner[0]) / (count + 1)
+        for index in range(1, count + 1):
+            x = inner[0] + index * step
+            self.box(MET4, x - MIM_STRIP / 2, inner[1], x + MIM_STRIP / 2, inner[3])
+            self.cut_line(VIA3, 0.2, MIM_VIA_STEP, inner[1] + 0.5, inner[3] - 0.5, x - 0.1, vertical=True)
+
         bottom = (x0 - 0.2, y0 - 0.2, x0 + w + 0.2, y0 + l + 0.2)
         self.box(MET3, *bottom)
         return bottom
