@@ -184,9 +184,10 @@ class Drawing:
         # overlap that is not in silicon.
         inner = (x0 + 0.2 + MIM_FRAME, y0 + 0.2 + MIM_FRAME, x0 + w - 0.2 - MIM_FRAME, y0 + l - 0.2 - MIM_FRAME)
         outer = (x0 + 0.2, y0 + 0.2, x0 + w - 0.2, y0 + l - 0.2)
-        frame = gdstk.boolean(gdstk.rectangle(outer[:2], outer[2:]), gdstk.rectangle(inner[:2], inner[2:]), "not",
-                              layer=MET4[0], datatype=MET4[1])
-        self.cell.add(*frame)
+        self.box(MET4, outer[0], outer[1], outer[2], inner[1])
+        self.box(MET4, outer[0], inner[3], outer[2], outer[3])
+        self.box(MET4, outer[0], inner[1], inner[0], inner[3])
+        self.box(MET4, inner[2], inner[1], outer[2], inner[3])
         middle = MIM_FRAME / 2
         for y in (outer[1] + middle, outer[3] - middle):
             self.cut_line(VIA3, 0.2, MIM_VIA_STEP, outer[0] + 0.5, outer[2] - 0.5, y - 0.1)

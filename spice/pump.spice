@@ -34,10 +34,6 @@ XCFB_3 TOPB BOTB sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCFB_4 TOPB BOTB sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCFB_5 TOPB BOTB sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
-* Estimated wire loads
-CWA BOTA VSS 0.16p
-CWB BOTB VSS 0.16p
-
 * Precharge device
 * Gate, drain and body on VIN, source on VOUT, in an isolated p-well on VIN inside
 * the switches' deep n-well. Below VIN the channel and the source junction both
