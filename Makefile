@@ -5,7 +5,7 @@ BUILD := build
 YOSYS ?= yosys
 PYTHON ?= python3
 NGSPICE ?= ngspice
-CONFIGS := signoff/sense.toml signoff/kahlift.toml
+CONFIGS := signoff/sense.toml signoff/pump.toml signoff/cout.toml signoff/phase_gen.toml signoff/kahlift.toml
 
 # Run the configurations side by side, then print each log and fail if any run did
 SIGNOFF_RUNS := runs=""; \
@@ -92,10 +92,17 @@ $(BUILD)/gds/%.gds: layout/%.py layout/parts.py
 	@mkdir -p $(BUILD)/gds
 	$(PYTHON) layout/$*.py $@
 
-# Draw the picture of the sense core for the documents
-picture: doc/img/sense_layout.png
+# Draw the pictures of the sense core and the power stage for the documents
+picture: doc/img/sense_layout.png doc/img/power_stage_layout.png
 
 doc/img/sense_layout.png: $(BUILD)/gds/sense.gds layout/picture.py
+	@mkdir -p doc/img
+	$(PYTHON) layout/picture.py $< $@
+
+$(BUILD)/gds/power_stage.gds: $(BUILD)/gds/phase_gen.gds $(BUILD)/gds/pump.gds $(BUILD)/gds/cout.gds layout/power_stage.py
+	$(PYTHON) layout/power_stage.py $(BUILD)/gds/phase_gen.gds $(BUILD)/gds/pump.gds $(BUILD)/gds/cout.gds $@
+
+doc/img/power_stage_layout.png: $(BUILD)/gds/power_stage.gds layout/picture.py
 	@mkdir -p doc/img
 	$(PYTHON) layout/picture.py $< $@
 

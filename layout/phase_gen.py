@@ -1,29 +1,4 @@
-"""Kahlift bottom-plate phase generator layout
-
-Driver A, its half of the non-overlap core and one clock inverter form the upper half
-(y > 0). The lower half is the same drawing mirrored about y = 0 with the net names
-swapped, so the two drivers, their gate wiring and the two phases are exact mirrors.
-
-Each half holds, from the axis outward:
-  C  the core band: one clock inverter (IB2 above, IB1 below), the NAND-like stack
-     and the delay pair, gates facing away from the axis
-  D  the pre-driver band: the pull-down and pull-up NANDs and tapers
-  O  the output band: 8 PMOS and 3 NMOS of w = 20 under the BOT strap
-and the supply straps along the north (south) edge. Between the bands run met2 track
-channels, reached by met1 stubs; met3 jumpers join a net's tracks across a band.
-
-The NAND stacks and the delay pairs stand at the boundary between the PMOS and NMOS
-groups, which the core and pre-driver bands share: with the L = 2 um delay pair, each
-fF on its nodes adds about 0.05 ns of dead time (about 0.012 ns on the phases).
-Nets that cross the axis run on met3 spines: the phases and the delayed phases at
-that boundary, the clocks just west of the core band. A half's track for such a net
-runs over both spines of its pair, so that its mirror serves the swapped net, and the
-top cell sets the via at the spine of the net that the track carries in each half.
-
-Supplies: VSS runs on met4 along the north, west and south edges, VIN on met4 just
-inside it (north, west, south). Each output stage reaches its straps through met2 on
-every source and drain and wide met3; the BOT strap runs on met3 straight east to its
-pin. CKH, ENAH and ENBH are met2 pins on the west edge."""
+"""Kahlift bottom-plate phase generator layout"""
 
 import os
 import sys
@@ -45,27 +20,36 @@ AXIS_GAP = 0.5          # from the axis to each half's first channel
 RING_GAP = 1.5          # between neighbouring guard rings in a band
 WIDE = {"VIN": 0.6, "VSS": 0.6}   # supply tracks
 
-# Supply straps: VSS outer, VIN inner, as (inner edge, outer edge) from the west edge
-# and from the axis
+# Met2 tracks of the upper half's channels, from the bottom up. A net whose stubs rise
+# takes a track below any net whose stubs fall to meet it.
+CORE_SOURCE_TRACKS = ["VSS", "VIN", "IBOUT", ("NO1M", "PHO"), "FB1X", "FBO"]
+GATE_TRACKS = ["IBIN", "CKIN", "FBX", "FB1X", "PHO", "ENAH", "UPA2", "UPA1", "DNA3", "DNA2", "DNA1", "PHX"]
+DRIVE_TRACKS = ["VIN", "UPA2", "DNA3", "DNA2", "VSS", "UPA1", ("DNA1", "GDAM", "GUAM"), "PA", "NA"]
+
+# Met3 jumpers across the core and pre-driver bands, each east of its net's first stub
+# in the channel above the band by the offset given
+CORE_JUMPERS = {"FB1X": 6.0}
+PRE_JUMPERS = {"DNA1": 1.6, "DNA2": 3.8, "DNA3": 0.4, "UPA1": 2.2, "UPA2": 2.8}
+
+# West straps as (left, right) edges, VSS outside VIN
 VSS_WEST = (0.0, 3.0)
 VIN_WEST = (3.6, 6.6)
 STRAP_SPACE = 0.6
 VIN_STRAP_WIDTH = 6.0
 VSS_STRAP_WIDTH = 5.0
 
-# Spines of the nets that cross the axis. The clock's stand just west of the core band;
-# the phases' and the delayed phases' stand at the P/N boundary that the core and
-# pre-driver bands share, beside the delay pairs and the NAND stacks that they load.
-# Each of a half's own names may land on a pair of spines (upper half first, lower
-# half second).
+# Met3 spines of the nets that cross the axis
 SPINES = ("CKH", "CKB", "CK", "PH1", "PH2", "FB1", "FB2")
 SPINE_PITCH = 0.8
 
 # The phase spines read the same from either end with 1 and 2 swapped, so that FB1 and
-# FB2 (and PH1 and PH2) have like neighbours, and stand apart to keep their coupling low
+# FB2 (and PH1 and PH2) keep like neighbours in both halves; the wide pitch keeps their
+# coupling low.
 PHASE_SPINES = ("PH1", "FB1", "FB2", "PH2")
 PHASE_SPINE_PITCH = 1.6
 SPINE_X = {}
+
+# Spines that each crossing net of the upper half lands on, upper half first
 CROSSING = {
     "IBIN": ("CKB", "CKH"),    # the clock inverter's input: IB2 above, IB1 below
     "IBOUT": ("CK", "CKB"),    # its output
@@ -77,7 +61,7 @@ CROSSING = {
 }
 BANDS_X0 = 7.6
 
-# Output band: its diffusion is centred on the BOT pin
+# Output band, its diffusion centred on the BOT pin
 OUT_W = 20.0
 OUT_BASE = BOT_PIN_Y - OUT_W / 2
 
@@ -96,18 +80,31 @@ def spine_x(net):
 class Channel:
     """Horizontal met2 tracks between two bands, reached by met1 stubs from below and above.
 
-    Pins are (x, anchor, net, side), side +1 for a pin below whose stub rises. Vias are
-    (x, net) points where a met3 jumper or spine lands; reach (x, net) only runs the track
-    there. Tracks are packed bottom up: nets whose stubs all rise first, then nets with
-    stubs both ways, then those whose stubs all fall, so that facing stubs meet only
-    where one net's track lies above the other's."""
+    The tracks are listed from the bottom. None leaves a pitch free, and a tuple puts nets
+    whose spans stay apart on one track. Pins are (x, anchor, net, side), side +1 for a
+    stub that rises; vias (x, net) land a jumper or spine, and reach (x, net) only runs
+    the track there."""
 
-    def __init__(self, name, labelled=True, rank=None):
-        self.name = name
-        self.rank = rank or {}
-        self.labelled = labelled
+    def __init__(self, name, tracks):
+        self.name, self.tracks = name, tracks
         self.pins, self.vias, self.reach = [], [], []
-        self.tracks = None
+
+        # stack the tracks
+        self.offsets = {}
+        y = 0.25
+        for entry in tracks:
+            if entry is None:
+                y += TRACK_WIDTH + TRACK_SPACE
+                continue
+            nets = entry if isinstance(entry, tuple) else (entry,)
+            widths = {WIDE.get(net, TRACK_WIDTH) for net in nets}
+            if len(widths) > 1:
+                raise SystemExit(f"{name}: the track {entry} mixes widths")
+            width = widths.pop()
+            for net in nets:
+                self.offsets[net] = y + width / 2
+            y += width + TRACK_SPACE
+        self.height = y - TRACK_SPACE + 0.25
 
     def spans(self):
         spans = {}
@@ -116,48 +113,28 @@ class Channel:
             spans[net] = (min(low, x), max(high, x))
         return spans
 
-    def assign(self):
-        spans = self.spans()
-        sides = {net: set() for net in spans}
-        for _, _, net, side in self.pins:
-            sides[net].add(side)
-
-        def category(net):
-            if sides[net] == {1}:
-                return 0
-            if sides[net] == {-1}:
-                return 2
-            return 1
-
-        self.tracks = []
-        for net in sorted(spans, key=lambda n: (category(n), self.rank.get(n, 0), spans[n][0], n)):
-            low, high = spans[net]
-            for cat, nets in self.tracks:
-                if cat == category(net) and all(WIDE.get(n, TRACK_WIDTH) == WIDE.get(net, TRACK_WIDTH) and
-                                                (low - spans[n][1] >= 0.6 or spans[n][0] - high >= 0.6) for n in nets):
-                    nets.append(net)
-                    break
-            else:
-                self.tracks.append((category(net), [net]))
-        self.offsets = {}
-        y = 0.25
-        for _, nets in self.tracks:
-            width = WIDE.get(nets[0], TRACK_WIDTH)
-            for net in nets:
-                self.offsets[net] = y + width / 2
-            y += width + TRACK_SPACE
-        self.height = y - TRACK_SPACE + 0.25
-
     def place(self, bottom):
-        self.bottom = bottom
         self.y = {net: bottom + offset for net, offset in self.offsets.items()}
 
     def draw(self, d):
         spans = self.spans()
+
+        # refuse nets without a track, and nets that share a track and meet
+        for net in spans:
+            if net not in self.offsets:
+                raise SystemExit(f"{self.name}: {net} has no track")
+        for entry in self.tracks:
+            if isinstance(entry, tuple):
+                drawn = sorted(spans[net] for net in entry if net in spans)
+                for (_, high), (low, _) in zip(drawn, drawn[1:]):
+                    if low - high < 0.6:
+                        raise SystemExit(f"{self.name}: nets on the track {entry} meet at x = {low:.3f}")
+
+        # draw the tracks, stubs and vias
         for net, (low, high) in spans.items():
             y, half = self.y[net], WIDE.get(net, TRACK_WIDTH) / 2
             d.box(MET2, low - 0.2, y - half, high + 0.2, y + half)
-            if self.labelled and net not in CROSSING:
+            if net not in CROSSING:
                 d.label(MET2, net, (low + high) / 2, y)
         for x, anchor, net, _ in self.pins:
             y = self.y[net]
@@ -166,10 +143,10 @@ class Channel:
         for x, net in self.vias:
             d.via_stack(x, self.y[net], 2, 3)
 
-        # join one net's pads that stand closer than their spacing
+        # Join one net's pads that stand closer than their spacing. A crossing net's reach
+        # points count as vias, since the top cell lands its spine on one of them.
         for net in spans:
             y = self.y[net]
-            # a crossing net's spine via comes from the top cell at one of its reach points
             pads = sorted([(p[0], 1) for p in self.pins if p[2] == net] +
                           [(x, 2) for x, n in self.vias + self.reach if n == net])
             for (xa, ka), (xb, kb) in zip(pads, pads[1:]):
@@ -180,7 +157,7 @@ class Channel:
 
         # refuse facing stubs that would touch
         for x, anchor, net, side in self.pins:
-            for other_x, other_anchor, other_net, other_side in self.pins:
+            for other_x, _, other_net, other_side in self.pins:
                 if side == 1 and other_side == -1 and net != other_net and abs(x - other_x) < STUB + 0.14:
                     if self.y[other_net] - self.y[net] < 0.46:
                         raise SystemExit(f"{self.name}: stubs of {net} and {other_net} meet at x = {x:.3f}")
@@ -219,7 +196,7 @@ class Group:
                 channel.pins.append((x, anchor, net, side))
                 stubs[side].append(x)
 
-        # implants over the row
+        # cover the row with its implants
         left = min(dev.x for dev in self.devices)
         right = max(dev.x + dev.width for dev in self.devices)
         sign = -1 if flipped else 1
@@ -230,11 +207,12 @@ class Group:
         else:
             d.box(PSDM, left - 0.125, base - sign * 0.125, right + 0.125, far + sign * 0.125)
 
-        # guard ring, tied from the corner on the side where the sources leave
+        # draw the guard ring, tied from the corner where the sources leave
         d.tap_ring(self.x0, ring_bottom, self.right, ring_top, PSDM if self.kind == "n" else NSDM,
                    stubs[-1], stubs[1])
-        # Where the stubs stand too close for the ring's own pads, its top and bottom met2
-        # would float: join each to the left met1 side just inside the corner
+
+        # Join the ring's top and bottom met2 to its left met1 side inside the corner. Where
+        # the stubs stand too close for the ring's own pads, that met2 would float.
         for y in (ring_top - 0.4, ring_bottom + 0.4):
             d.box(VIA1, self.x0 + 0.07, y - 0.075, self.x0 + 0.22, y + 0.075)
             far = ring_top if y > ring_bottom + 0.4 else ring_bottom
@@ -265,11 +243,8 @@ class Band:
 
 
 def half_devices():
-    """The upper half's groups, with the lower half's names given by MIRROR and CROSSING.
+    """Return the upper half's core, pre-driver and output bands."""
 
-    The NAND stacks and the delay pairs stand at the boundary between the PMOS and NMOS
-    groups, the tapers run outward from them, and the output band's east end is the
-    pre-driver's."""
     # pre-driver band: NANDs at the P/N boundary, tapers outward
     pre_p = Group([
         Device("PA", "UPA2", "VIN", 16, 0.5),           # UPA3P_2
@@ -297,7 +272,7 @@ def half_devices():
     ], "n", "VSS", pre_p.right + RING_GAP)
     boundary = (pre_p.right + pre_n.x0) / 2
 
-    # core band: clock inverter outermost, delay pairs at the boundary
+    # core band: clock inverter outermost, delay pairs at the P/N boundary
     def core_p_devices():
         return [
             Device("VIN", "IBIN", "IBOUT", 4, 0.5),     # IB2P (IB1P below)
@@ -316,7 +291,10 @@ def half_devices():
         Device("IBOUT", "IBIN", "VSS", 2, 0.5),         # IB2N
     ], "n", "VSS", pre_n.x0)
 
-    # spines
+    # Put the clock spines just west of the core band, and the phase spines at the P/N
+    # boundary beside the delay pairs and NAND stacks that they load. With the L = 2 um
+    # delay pair, each fF on its nodes adds about 0.05 ns of dead time (about 0.012 ns
+    # on the phases), so their wires stay short.
     for index, net in enumerate(("CK", "CKB", "CKH")):
         SPINE_X[net] = parts.snap(core_p.x0 - 1.0 - index * SPINE_PITCH)
     for index, net in enumerate(PHASE_SPINES):
@@ -334,39 +312,29 @@ def half_devices():
 
 
 class Jumper:
-    """A met3 wire joining one net's tracks in two channels at x."""
+    """A met3 wire that joins one net's tracks in two channels, at an offset east of the
+    net's first stub in the upper channel."""
 
-    def __init__(self, net, x, low, high):
-        self.net, self.x, self.low, self.high = net, x, low, high
-        low.vias.append((x, net))
-        high.vias.append((x, net))
+    def __init__(self, net, offset, low, high):
+        self.net, self.low, self.high = net, low, high
+        stubs = [p[0] for p in high.pins if p[2] == net]
+        if not stubs:
+            raise SystemExit(f"{high.name}: {net} has no stub for its jumper")
+        self.x = parts.snap(min(stubs) + offset)
+        low.vias.append((self.x, net))
+        high.vias.append((self.x, net))
 
     def draw(self, d):
         y0, y1 = self.low.y[self.net], self.high.y[self.net]
         d.box(MET3, self.x - JUMPER_WIDTH / 2, y0 - 0.2, self.x + JUMPER_WIDTH / 2, y1 + 0.2)
 
 
-def pick_jumpers(nets, low, high, taken):
-    """Place a jumper for each net near its first pin in the upper channel, clear of
-    every other met3 in `taken`, a list of (x, half width) that grows."""
-    jumpers = []
-    for net in nets:
-        xs = sorted(p[0] for p in high.pins if p[2] == net)
-        x = parts.snap(xs[0] + 0.4)
-        while any(abs(x - other) < JUMPER_WIDTH / 2 + half + 0.35 for other, half in taken):
-            x = parts.snap(x + 0.2)
-        taken.append((x, JUMPER_WIDTH / 2))
-        jumpers.append(Jumper(net, x, low, high))
-    return jumpers
-
-
-def via_column(d, x, y0, y1, layer_low, layer_high, pitch=0.5):
-    """A column of square cuts of the kit's size between layer_low and layer_high
-    (VIA1, VIA2) centred on x, from y0 to y1."""
-    size = {VIA1: 0.15, VIA2: 0.2, VIA3: 0.2}[layer_low]
+def via_column(d, x, y0, y1, layer, pitch=0.5):
+    """A column of cuts on `layer` centred on x, from y0 to y1."""
+    size = {VIA1: 0.15, VIA2: 0.2, VIA3: 0.2}[layer]
     y = y0
     while y + size <= y1 + 1e-9:
-        d.box(layer_low, x - size / 2, y, x + size / 2, y + size)
+        d.box(layer, x - size / 2, y, x + size / 2, y + size)
         y += pitch
 
 
@@ -374,45 +342,14 @@ def build_half():
     """Draw the upper half into its own cell; return what the top cell needs."""
     d = parts.Drawing("phase_gen_half")
     core, pre, out = half_devices()
-    bottom_ch = Channel("core sources")
-    gate_ch = Channel("core and pre-driver gates")
-    drive_ch = Channel("pre-driver outputs", rank={"NA": 1})
-
-    # Pass 1: the pins' x alone, in a scratch cell, to pack the tracks
-    scratch = parts.Drawing("scratch")
-    core.draw(scratch, 0.0, bottom_ch, gate_ch)
-    pre.draw(scratch, 0.0, gate_ch, drive_ch)
-    out.draw(scratch, 0.0, drive_ch, Channel("none"))
     out_p, out_n = out.groups
+    bottom_ch = Channel("core sources", CORE_SOURCE_TRACKS)
+    gate_ch = Channel("core and pre-driver gates", GATE_TRACKS)
+    drive_ch = Channel("pre-driver outputs", DRIVE_TRACKS)
 
-    # risers from the pre-driver's supply tracks to the north straps, west of the output band
-    riser_x = {"VIN": out_p.x0 - 1.5, "VSS": out_p.x0 - 3.0}
-
-    # jumpers across the bands, and where the tracks run to
-    taken = [(x, 0.5) for x in riser_x.values()] + [(x, JUMPER_WIDTH / 2) for x in SPINE_X.values()]
-    jumpers = pick_jumpers(["FB1X"], bottom_ch, gate_ch, taken)
-    jumpers += pick_jumpers(["DNA1", "DNA2", "DNA3", "UPA1", "UPA2"], gate_ch, drive_ch, taken)
-    for channel in (bottom_ch, gate_ch):
-        for x, _, net, _ in list(channel.pins):
-            if net in CROSSING:
-                for spine in CROSSING[net]:
-                    if (spine_x(spine), net) not in channel.reach:
-                        channel.reach.append((spine_x(spine), net))
-    strap_x = {"VSS": sum(VSS_WEST) / 2, "VIN": sum(VIN_WEST) / 2}
-    for net, x in strap_x.items():
-        bottom_ch.reach.append((x, net))
-    gate_ch.reach.append((0.2, "ENAH"))
-
-    for net, x in riser_x.items():
-        drive_ch.reach.append((x - 0.25, net))
-        drive_ch.reach.append((x + 0.25, net))
-
-    kept = {ch: (list(ch.vias), list(ch.reach)) for ch in (bottom_ch, gate_ch, drive_ch)}
-    for channel in (bottom_ch, gate_ch, drive_ch):
-        channel.assign()
-
-    # Heights: the output band's diffusion is fixed on the BOT pin; the slack goes
-    # into the gate channel
+    # Stack the bands outward from the axis. The output diffusion is fixed on the BOT
+    # pin, so the slack goes into the gate channel.
+    print("placing the bands and channels")
     out_ring_bottom = OUT_BASE - 0.485 - 0.67
     drive_bottom = out_ring_bottom - 0.3 - drive_ch.height
     pre_top = drive_bottom - 0.3
@@ -425,24 +362,48 @@ def build_half():
         raise SystemExit(f"the bands need {gate_ch.height - (pre_bottom - 0.3 - gate_bottom):.2f} um more height")
     gate_ch.place(gate_bottom)
     drive_ch.place(drive_bottom)
-    print(f"channels: core sources {len(bottom_ch.tracks)} tracks, gates {len(gate_ch.tracks)}, "
-          f"pre-driver outputs {len(drive_ch.tracks)}; {pre_bottom - 0.3 - gate_bottom - gate_ch.height:.2f} um spare")
     for channel in (bottom_ch, gate_ch, drive_ch):
-        print(f"  {channel.name}: " + " | ".join(" ".join(nets) for _, nets in channel.tracks))
+        print(f"  {channel.name}: {len(channel.tracks)} tracks, {channel.height:.2f} um")
+    print(f"  {pre_bottom - 0.3 - gate_bottom - gate_ch.height:.2f} um spare")
 
-    # Pass 2: draw
-    for channel in (bottom_ch, gate_ch, drive_ch):
-        channel.pins = []
-        channel.vias, channel.reach = kept[channel]
+    # draw the bands
+    print("drawing the upper half")
     core.draw(d, core_bottom, bottom_ch, gate_ch)
     pre.draw(d, pre_bottom, gate_ch, drive_ch)
-    out.draw(d, out_ring_bottom, drive_ch, Channel("none"))
+    out.draw(d, out_ring_bottom, drive_ch, None)
+
+    # set the risers west of the output band and the jumpers across the bands
+    riser_x = {"VIN": out_p.x0 - 1.5, "VSS": out_p.x0 - 3.0}
+    jumpers = [Jumper(net, offset, bottom_ch, gate_ch) for net, offset in CORE_JUMPERS.items()]
+    jumpers += [Jumper(net, offset, gate_ch, drive_ch) for net, offset in PRE_JUMPERS.items()]
+
+    # Run a crossing net's track over both spines of its pair. The mirrored track then
+    # serves the swapped net, and the top cell sets the via on the spine that each half needs.
+    for channel in (bottom_ch, gate_ch):
+        for _, _, net, _ in channel.pins:
+            if net in CROSSING:
+                for spine in CROSSING[net]:
+                    if (spine_x(spine), net) not in channel.reach:
+                        channel.reach.append((spine_x(spine), net))
+
+    # run the supply tracks to the west straps and the risers, ENAH to the west edge
+    strap_x = {"VSS": sum(VSS_WEST) / 2, "VIN": sum(VIN_WEST) / 2}
+    for net, x in strap_x.items():
+        bottom_ch.reach.append((x, net))
+    gate_ch.reach.append((0.2, "ENAH"))
+    for net, x in riser_x.items():
+        drive_ch.reach.append((x - 0.25, net))
+        drive_ch.reach.append((x + 0.25, net))
+
+    # draw the channels
     for channel in (bottom_ch, gate_ch, drive_ch):
         channel.draw(d)
-    for jumper in jumpers:
-        jumper.draw(d)
 
-    # refuse met3 jumpers that meet
+    # refuse jumpers that crowd a riser, a spine or each other
+    others = [(x, 0.5) for x in riser_x.values()] + [(x, JUMPER_WIDTH / 2) for x in SPINE_X.values()]
+    for jumper in jumpers:
+        if any(abs(jumper.x - x) < JUMPER_WIDTH / 2 + half + 0.35 for x, half in others):
+            raise SystemExit(f"the jumper of {jumper.net} at x = {jumper.x:.3f} meets a riser or a spine")
     for index, a in enumerate(jumpers):
         for b in jumpers[index + 1:]:
             ya = sorted((a.low.y[a.net], a.high.y[a.net]))
@@ -450,7 +411,11 @@ def build_half():
             if abs(a.x - b.x) < JUMPER_WIDTH + 0.3 and ya[0] < yb[1] + 0.7 and yb[0] < ya[1] + 0.7:
                 raise SystemExit(f"jumpers of {a.net} and {b.net} meet")
 
-    # Supply straps along the north edge, VIN inside VSS, and down the west edge to the axis
+    # draw the jumpers
+    for jumper in jumpers:
+        jumper.draw(d)
+
+    # draw the supply straps along the north edge and down the west edge to the axis
     east = max(group.bounds[2] for band in (core, pre, out) for group in band.groups) + 0.6
     east = parts.snap(east)
     vin_strap = (OUT_BASE + 14.6, OUT_BASE + 14.6 + VIN_STRAP_WIDTH)
@@ -465,13 +430,13 @@ def build_half():
     d.label(parts.MET4_PIN, "VIN", east - 1.0, sum(vin_strap) / 2)
     d.label(parts.MET4_PIN, "VSS", east - 1.0, sum(vss_strap) / 2)
 
-    # core supplies down to the west straps
+    # drop the core supplies to the west straps
     for net, x in strap_x.items():
         y = bottom_ch.y[net]
         d.via_stack(x, y, 2, 4)
         d.box(MET3, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
 
-    # pre-driver supplies up the risers
+    # raise the pre-driver supplies to the north straps
     straps = {"VIN": vin_strap, "VSS": vss_strap}
     for net, x in riser_x.items():
         y = drive_ch.y[net]
@@ -481,8 +446,8 @@ def build_half():
         d.box(MET3, x - 0.5, y - 0.3, x + 0.5, high)
         d.via_array(x - 0.5, low, x + 0.5, high, 3, 4, 0.5)
 
-    # Output stage: met2 over every source and drain, BOTA on met3 across the drains to
-    # the east edge, VIN and VSS on met3 across the sources up to their straps
+    # Wire the output stage: met2 over every source and drain, BOTA on met3 across the
+    # drains to the east edge, VIN and VSS on met3 across the sources up to their straps
     bot = (BOT_PIN_Y - BOT_PIN_WIDTH / 2, BOT_PIN_Y + BOT_PIN_WIDTH / 2)
     source_low = bot[1] + 0.6
     for group, net in ((out_p, "VIN"), (out_n, "VSS")):
@@ -491,16 +456,17 @@ def build_half():
                 x = device.x + offset
                 lo, hi = OUT_BASE + 0.135, OUT_BASE + OUT_W - 0.135
                 d.box(MET2, x - 0.2, lo, x + 0.2, hi)
-                via_column(d, x, lo + 0.15, hi - 0.15, VIA1, None)
+                via_column(d, x, lo + 0.15, hi - 0.15, VIA1)
                 if terminal == "BOTA":
-                    via_column(d, x, bot[0] + 0.3, bot[1] - 0.3, VIA2, None)
+                    via_column(d, x, bot[0] + 0.3, bot[1] - 0.3, VIA2)
                 else:
-                    via_column(d, x, source_low + 0.3, hi - 0.1, VIA2, None)
+                    via_column(d, x, source_low + 0.3, hi - 0.1, VIA2)
         x0, _, x1, ring_top = group.ring
         high = straps[net][1]
         d.box(MET3, x0, source_low, x1, max(high, ring_top + 0.1))
         d.via_array(x0, straps[net][0], x1, high, 3, 4, 0.5)
-        # ring's top side met2 to the same met3
+
+        # tie the ring's top met2 to the same met3
         x = x0 + 1.5
         while x < x1 - 1.0:
             d.box(VIA2, x - 0.1, ring_top - 0.245, x + 0.1, ring_top - 0.045)
@@ -511,11 +477,11 @@ def build_half():
     if riser_x["VIN"] + 0.5 + 0.3 > out_p.x0:
         raise SystemExit("the VIN riser meets the output strap")
 
-    # ENAH pin on the west edge
+    # put the ENAH pin on the west edge
     y = gate_ch.y["ENAH"]
     d.pin(MET2, "ENAH", 0.0, y - TRACK_WIDTH / 2, 1.0, y + TRACK_WIDTH / 2)
 
-    # where the top cell lands the crossing nets
+    # list where the top cell lands the crossing nets
     landings = []
     for channel in (bottom_ch, gate_ch):
         for net in channel.spans():
@@ -534,7 +500,9 @@ def build():
     half, landings, extent = build_half()
     d = parts.Drawing("phase_gen")
 
-    # the upper half as drawn, the lower half mirrored with its names swapped
+    # Copy the upper half and mirror it about the axis with the names swapped, so that the
+    # two drivers, their gate wiring and the two phases are exact mirrors.
+    print("mirroring the lower half")
     for polygon in half.polygons:
         d.cell.add(polygon.copy())
         d.cell.add(polygon.copy().mirror((0, 0), (1, 0)))
@@ -544,7 +512,7 @@ def build():
         d.cell.add(gdstk.Label(MIRROR.get(label.text, label.text), (x, -y), layer=label.layer,
                                texttype=label.texttype))
 
-    # spines of the nets that cross the axis
+    # land the crossing nets on their spines
     ends = {net: [] for net in SPINES}
     for net, y in landings:
         upper, lower = CROSSING[net]
@@ -552,17 +520,19 @@ def build():
             d.via_stack(spine_x(spine), at, 2, 3)
             ends[spine].append(at)
 
-    # CKH from the west edge on met2 along the axis to its spine
+    # run CKH from the west edge along the axis to its spine
     d.pin(MET2, "CKH", 0.0, -TRACK_WIDTH / 2, 1.0, TRACK_WIDTH / 2)
     d.box(MET2, 0.0, -TRACK_WIDTH / 2, spine_x("CKH") + 0.2, TRACK_WIDTH / 2)
     d.via_stack(spine_x("CKH"), 0.0, 2, 3)
     ends["CKH"].append(0.0)
+
+    # draw the spines
     for net, ys in ends.items():
         x = spine_x(net)
         d.box(MET3, x - JUMPER_WIDTH / 2, min(ys) - 0.2, x + JUMPER_WIDTH / 2, max(ys) + 0.2)
         d.label(MET3, net, x, (min(ys) + max(ys)) / 2)
 
-    # thick-oxide marker over every device of both halves
+    # cover both halves' devices with thick oxide
     left, right, high = extent["devices"]
     d.box(HVI, left - 0.6, -high - 0.6, right + 0.6, high + 0.6)
 

@@ -30,7 +30,7 @@ xcout VOUT VSS cout
 * drawn pump yields no device for it. The kit's parasitic_diode_pw2dn has a fixed
 * series resistance with no override and stalls the transient wherever its anode
 * is not ground; this one has its anode on VSS and runs.
-xddn VSS VIN sky130_fd_pr__model__parasitic__diode_ps2dn area=8200 perim=364 $ 82x100 um, the p-wells, their spacing and the n-well ring
+xddn VSS VIN sky130_fd_pr__model__parasitic__diode_ps2dn area=1541 perim=160.2 $ the drawn deep n-well, 32.16x47.92 um
 
 * sense path
 xsense VOUT VIN VSS VREF IBIAS TAPI ABOVEH sense
