@@ -262,7 +262,7 @@ def fit(supplies, header, netlist, folder, vlogic, root):
         model.save_parameters(parameters, path)
         results[vin] = (model.load_parameters(path), extras)
         pump, sense = results[vin][0].pump, results[vin][0].sense
-        print(f"fit at {vin} V: R_out {pump.resistance_ohm:.0f} Ohm, V_open {pump.open_v:.3f} V (schematic pump), "
+        print(f"fit at {vin} V: R_out {pump.resistance_ohm:.0f} Ohm, V_open {pump.open_v:.3f} V (extracted pump), "
               f"C_out {results[vin][0].rail.output_capacitance_f * 1e9:.3f} nF (rail idle), "
               f"trip {sense.trip_v:.4f} V (extracted core, DC sweep), "
               f"latency at {1e3 * RESTS[-1]:.0f} mV depth and {1e3 * OVERDRIVES[2]:.0f} mV overdrive "
@@ -327,7 +327,7 @@ def print_spread(parameters):
     # Print the figures
     lengths, counts = np.unique(spread.pulses, return_counts=True)
     print("bursts: " + ", ".join(f"{count} of {length} pulses" for length, count in zip(lengths, counts)))
-    print(f"figures ripple_*: cycle model on parameters from the block runs (pump schematic, sense core extracted), "
+    print(f"figures ripple_*: cycle model on parameters from the block runs (power stage and sense core extracted), "
           f"ripple_window_mv over whole skip cycles from {SETTLE_S * 1e6:g} to {(SETTLE_S + MEASURE_S) * 1e6:g} us "
           f"without the spread")
     print(f"ripple_window_mv = {window['ripple_mv']:.6g}")
@@ -387,7 +387,7 @@ def ripple_bench(header, netlist, folder, vlogic, root):
     # Compare with the rail on transistors
     wait(rails.values())
     errors = []
-    print(f"figures model_*: cycle model; rail_*: rail on transistors with the sense core extracted, "
+    print(f"figures model_*: cycle model; rail_*: rail on transistors with the power stage and the sense core extracted, "
           f"whole skip cycles from {t_measure * 1e6:g} us (t_measure of {RAIL_DECK})")
     for vin in SUPPLIES:
         job = rails[vin]

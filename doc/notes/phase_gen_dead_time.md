@@ -11,3 +11,7 @@ The dead time of each driver is the loop delay (NOR gate plus delay pair) less t
 ## Fix
 
 The delay pair (DL1A, DL1B and DL2A, DL2B) now uses L = 2 um. At tt, 3.3 V the margin is 1.24 ns for the BOTA driver and 1.21 ns for the BOTB driver, measured on the same thresholds. The plates still switch together, because both make edges come from the same phase, and the skew between BOTA rising and BOTB falling at 50 % stays under 0.1 ns.
+
+## On the drawn block
+
+The drawn phase generator lengthens each gap by 0.5 to 0.8 ns: 1.98 and 2.00 ns at tt against 1.21 ns on the schematic, and 1.27 ns at ff_cold against 0.78 ns (`signoff run signoff/phase_gen.toml`, the block alone with the pump's schematic as its load). The L = 2 um delay pair is weak, so each fF of wiring on FB1X or FB1 adds about 0.05 ns, and each fF on PH1 or PH2 about 0.012 ns. Removing the wiring capacitance of those nets and the clocks from the extracted deck brought the tt gap back to 1.10 ns. The delay pairs, the NAND stacks and the phase spines now stand on the boundary between the PMOS and NMOS groups, which took the tt gap from 2.18 to 1.98 ns. The rest is the devices' own poly and contacts. The longer gap is on the safe side and costs under 2 % of each 50 ns half period, so the sizes were kept. The plate skew stays within 0.045 ns at every corner.
