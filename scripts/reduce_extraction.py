@@ -1,0 +1,116 @@
+"""Prepare an extracted block for the rail benches"""
+
+import argparse
+import sys
+
+MOSFETS = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
+GEOMETRY = ("ad", "as", "pd", "ps")
+
+
+def is_mosfet(words):
+    return bool(words) and words[0].upper().startswith("X") and any(model in words for model in MOSFETS)
+
+
+def parse(words):
+    """Split an instance into its name, nodes, model and parameters."""
+    model_index = next(index for index, word in enumerate(words) if word in MOSFETS)
+    parameters = dict(word.split("=", 1) for word in words[model_index + 1:])
+    return words[0], words[1:model_index], words[model_index], parameters
+
+
+def merge_fingers(lines):
+    """Give each group of parallel fingers as one device with m.
+
+    Fingers are parallel when they share the model, gate, body, w and l and join the same two
+    diffusion nets, in either order. The merged device takes the mean junction geometry, so
+    that its m fingers keep the summed areas and perimeters. Returns the lines and the counts
+    of fingers and devices."""
+    groups, entries = {}, []
+    for line in lines:
+        words = line.split()
+        if not is_mosfet(words):
+            entries.append(line)
+            continue
+        name, nodes, model, parameters = parse(words)
+        if len(nodes) != 4 or "m" in parameters:
+            raise SystemExit(f"cannot merge {name}: expected four nodes and no m")
+        drain, gate, source, body = nodes
+        key = (model, gate, body, parameters["w"], parameters["l"], tuple(sorted((drain, source))))
+        if key not in groups:
+            groups[key] = []
+            entries.append(key)
+        groups[key].append((name, nodes, parameters))
+
+    merged = []
+    for entry in entries:
+        if isinstance(entry, str):
+            merged.append(entry)
+            continue
+        fingers = groups[entry]
+        name, nodes, parameters = fingers[0]
+        words = [name, *nodes, entry[0]]
+        if len(fingers) == 1:
+            words += [f"{key}={value}" for key, value in parameters.items()]
+        else:
+            for key in GEOMETRY:
+                words.append(f"{key}={sum(float(finger[2][key]) for finger in fingers) / len(fingers):.6g}")
+            words += [f"w={parameters['w']}", f"l={parameters['l']}", f"m={len(fingers)}"]
+        merged.append(" ".join(words) + "\n")
+    return merged, sum(len(fingers) for fingers in groups.values()), len(groups)
+
+
+def ground_couplings(lines, ground):
+    """Give every capacitor as capacitance from each of its nets to ground, summed by net.
+
+    A coupling capacitor lands in full on both of its nets, so the total to ground never falls.
+    Returns the lines and the counts of capacitors before and after."""
+    kept, totals, count = [], {}, 0
+    for line in lines:
+        words = line.split()
+        if not (words and words[0].upper().startswith("C")):
+            kept.append(line)
+            continue
+        count += 1
+        for net in words[1:3]:
+            if net != ground:
+                totals[net] = totals.get(net, 0.0) + float(words[3])
+    end = next(index for index, line in enumerate(kept) if line.lower().startswith(".ends"))
+    grounded = [f"Cg{index} {net} {ground} {value:.6g}\n" for index, (net, value) in enumerate(sorted(totals.items()))]
+    return kept[:end] + grounded + kept[end:], count, len(grounded)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Merge the fingers or ground the coupling capacitors of "
+                                                 "Magic's flat netlist of a block.")
+    parser.add_argument("extracted", help="Magic's flat netlist of the block (signoff extract)")
+    parser.add_argument("output", help="the netlist for the rail benches")
+    parser.add_argument("--merge-fingers", action="store_true", help="give parallel fingers as one device with m")
+    parser.add_argument("--ground-couplings", metavar="NET", help="move every capacitor onto NET, net by net")
+    options = parser.parse_args(arguments)
+
+    with open(options.extracted) as handle:
+        lines = handle.readlines()
+    if any(line.lstrip().startswith("+") for line in lines):
+        raise SystemExit(f"{options.extracted}: continuation lines are not read")
+
+    # Apply the steps asked for, saying what each did
+    steps = []
+    if options.merge_fingers:
+        lines, fingers, devices = merge_fingers(lines)
+        steps.append(f"{fingers} transistor fingers merged into {devices} devices with m")
+    if options.ground_couplings:
+        lines, before, after = ground_couplings(lines, options.ground_couplings)
+        steps.append(f"{before} capacitors grounded onto {options.ground_couplings} as {after}")
+    if not steps:
+        raise SystemExit("nothing asked for: give --merge-fingers or --ground-couplings")
+
+    with open(options.output, "w") as handle:
+        handle.write(f"* Generated by scripts/reduce_extraction.py from {options.extracted}: "
+                     f"{'; '.join(steps)}; do not edit\n")
+        handle.writelines(lines)
+    print(f"reduce_extraction: {'; '.join(steps)} -> {options.output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
