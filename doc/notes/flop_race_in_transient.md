@@ -47,3 +47,7 @@ With the settled starts and a 50 ns step limit, `regulation` at tt, 3.0 V, 300 u
 Those points left a second kind of race. In `test_modes` at ff_hot the sample rose at 5.5001 us, in the first step after the rising edge began, with CLK at 0.14 V and both of the flop's clock inverters still unswitched (saved: `a_27_47#` 1.988 V, `a_193_47#` -0.002 V). In one 124 ps step the master node `a_543_47#` fell from 1.98 to 0.41 V, although its input gate was off, and the slave followed. The step before it was 7.8 ns long. The same run raced at the same instant with SPARSE in place of KLU, with plain trapezoidal steps, and with a 10 or 20 ns step limit. With a 5 ns limit the step into the edge was 4.1 ns and it did not race. A clock point 2 ns ahead of each rising edge removed it too (`test_modes` at ff_hot, `regulation` at tt, 3.0 and 3.3 V, 300 uA, each of which had raced), at about the CPU of the plain clock, while a 5 ns limit on every step costs more in the long idle stretches.
 
 The clock is now that `pwl` (`benches/include/clock.spice`, shared by every rail bench and the trip search): points every 50 ps from 40 to 70 % of the rising edge's swing and one at 80 %, and one more 2 ns before each rising edge. Its edges are still 1 ns. Each breakpoint limits the next step to a tenth of the gap to the following one, so every step across the middle of a rising edge stays near 20 ps, and the step into the edge stays under 2 ns. The CPU figures above come from runs made side by side with other work, so they compare only roughly.
+
+## A third kind on the drawn power stage
+
+The first `.ci/run` with the power stage extracted (15806f6) rejected two runs. In `regulation` at ss_cold, VIN 3.0 V, 300 uA the sample rose at 11.6105 us, 10.5 ns after a rising edge had finished and with CLK high: in one 0.72 ns step ABOVE went from -0.08 to 0.78 V and the sample from 0 to 1.38 V. A sky130_fd_sc_hd__dfrtn_1 holds its slave closed while CLK is high, so this is the solver settling the slave in its other state within one long step across an edge of ABOVE, not the cell's behaviour. The trip search at ff_hot was rejected for a change and its return 5 ns apart at 95.589 us. A copy of the regulation deck cut to 11.75 us did not race (its steps fell differently), and after the phase generator's couplings were grounded (61063ee) the same point ran clean (`signoff sim`, mean 4.963 V, ripple 63.3 mV). An edge of ABOVE is not tied to the clock, so no breakpoint can guard it. A run that races is still rejected, and no figure comes from it.
