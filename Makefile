@@ -8,10 +8,12 @@ NGSPICE ?= ngspice
 CONFIGS := signoff/sense.toml signoff/pump.toml signoff/cout.toml signoff/phase_gen.toml signoff/kahlift.toml
 
 # Run the configurations side by side, then print each log and fail if any run did
+# The drawn blocks' own configurations take two jobs each, so that the rail's keeps the cores.
 SIGNOFF_RUNS := runs=""; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); echo "signoff: starting $$config, log in $(BUILD)/signoff_$$name.log"; \
-	  signoff run $$config > $(BUILD)/signoff_$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
+	  jobs=$$([ $$name = kahlift ] || echo "-j 2"); \
+	  signoff run $$jobs $$config > $(BUILD)/signoff_$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
 	done; \
 	status=0; \
 	for run in $$runs; do \

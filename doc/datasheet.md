@@ -18,9 +18,10 @@ trip with the rail forced.
 ```
 
 Every device is a sky130_fd_pr g5v0d10v5 transistor, every capacitor cap_mim_m3_1 and every
-resistor res_high_po. The control logic is sky130_fd_sc_hd. The divider and the comparator are one
-drawn and extracted block (the sense core). The pump, the phase generator and the level shifters
-are characterised as schematics with estimated wire loads.
+resistor res_high_po. The control logic is sky130_fd_sc_hd. Four blocks are drawn and extracted:
+the sense core (the divider and the comparator), the pump, the output capacitor and the phase
+generator. The level shifters, the test mux and the pin pull-downs are characterised as schematics
+with estimated wire loads between the blocks.
 
 ## Pins
 
@@ -162,15 +163,19 @@ edges.
 
 ## Area
 
-| Item | Area |
-|---|---|
-| Drawn sense core (divider, comparator, bias and leaker) | 18479 um^2 |
-| Flying capacitors, 2 x 25 pF of cap_mim_m3_1 (10 plates of 50 x 50 um) | 25000 um^2 of plate |
-| Output capacitor, 2.0 nF of cap_mim_m3_1 (100 plates of 100 x 100 um) | 1.0 mm^2 of plate |
+| Block | Content | Size | Area |
+|---|---|---|---|
+| sense | divider, comparator, bias and leaker | 151.4 x 122.0 um | 18,479 um^2 |
+| pump | switches, body selectors, precharge device and 2 x 25 pF of flying plates (10 plates of 50 um) | 316.5 x 130.7 um | 41,346 um^2 |
+| cout | 2.0 nF output capacitor (100 plates of 100 um) | 1016.1 x 1016.1 um | 1,032,378 um^2 |
+| phase_gen | clock buffer, non-overlap core and the two plate drivers | 45.1 x 152.4 um | 6,875 um^2 |
+| Sum of the drawn blocks | | | 1,099,078 um^2 |
 
-The pump, the phase generator, the level shifters and the control logic are not drawn yet. The
+The level shifters, the test mux, the pull-downs and the control logic are not drawn yet. The
 control logic through the stock flow holds 37 cells (16 of them taps) in a 60 x 60 um block with
 a cell area of 287 um^2.
+
+![Drawn power stage: phase generator, pump and output capacitor](img/power_stage_layout.png)
 
 ![Drawn sense core](img/sense_layout.png)
 
