@@ -70,7 +70,7 @@ under 0.2 mV after reset release.
 ### With one supply absent
 
 Levels 1 us before the later supply starts to ramp, at 300 uA, with RESET_N driven low, from the
-`sequencing` bench of the CI run on ad7d40d (ss_cold and ff_cold):
+`sequencing` bench of the CI run on ad7d40d (ss_cold and ff_cold), on the schematic power stage:
 
 | Node | VIN up, VDD absent | VDD up, VIN absent |
 |---|---|---|
@@ -81,7 +81,7 @@ Levels 1 us before the later supply starts to ramp, at 300 uA, with RESET_N driv
 | TAP | 0.28 to 0.36 V behind the tester's 1 GOhm: the test mux's shifter has no defined state without VDD, so the mux can conduct | 0 V |
 
 Either order is safe: after both supplies are up and reset is released, the rail starts in
-10.3 us (ss_cold) and 4.3 us (ff_cold), as it does from a common ramp, and after a 2 us reset while
+10.4 us (ss_cold) and 4.2 us (ff_cold) on the drawn power stage (bdb614d), as it does from a common ramp, and after a 2 us reset while
 regulating it is back in the window in 2.1 and 0.6 us. No gate saw more than 5.05 V through
 either sequence. Hold RESET_N low until both supplies are up, as in the application circuit.
 
@@ -91,42 +91,47 @@ Conditions are VIN 3.0 to 3.6 V, VDD 1.62 to 1.98 V and loads of 10 to 300 uA, u
 otherwise. Minimum and maximum are taken over the four corners tt (3.3 V, 1.8 V, 27 C), ss_cold
 (3.0 V, 1.62 V, -40 C, low MIM and poly), ff_hot (3.6 V, 1.98 V, 125 C, high MIM and poly) and
 ff_cold (3.6 V, 1.98 V, -40 C, low MIM and poly) and over every supply and load point that the row
-names; typical is tt. "Rail" means the whole rail on transistors in ngspice, with the sense core
-extracted (capacitance only), the control logic as its routed netlist and the other blocks as
-schematics, from one `.ci/run` on a clean clone of commit ad7d40d (`signoff run signoff/kahlift.toml`); the bench
-is named after the slash. "Model" means the loop model in `kahlift/model.py`, fed by its block
-simulations in the same run.
+names; typical is tt. "Rail" means the whole rail on transistors in ngspice, with the sense core,
+the pump, the output capacitor and the phase generator extracted (capacitance only; the pump's
+fingers merged into devices with m and the phase generator's couplings on ground), the control
+logic as its routed netlist and the shifters, the test mux and the pull-downs as schematics, from
+one `.ci/run` on a clean clone of commit bdb614d (`signoff run signoff/kahlift.toml`); the bench is
+named after the slash. "Model" means the loop model in `kahlift/model.py`, fed by its block
+simulations in the same run. Three rail runs of that CI gave no figure, because the flip-flop
+check rejected them (listed in `signoff/pending`): regulation at ff_hot, 3.6 V, 300 uA, regulation
+at ss_cold, 3.3 V, 300 uA and the trip search at ff_hot. The rows below leave them out.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Mean output | after settling | 4.961 | 4.966 to 4.992 | 4.993 | V | rail / regulation |
-| Ripple, peak to peak | after settling, 20 us window | 47.4 | 47.7 to 126.5 | 133.3 | mV | rail / regulation |
-| Ripple, worst over 1300 skip cycles | VIN 3.6 V, 300 uA | | 137.5 | 137.8 | mV | model / model, model_spread |
-| Ripple, gate driver switching at 250 kHz | 300 uA | 73.3 | 74.1 to 128.3 | 131.4 | mV | rail / switching |
-| Load-step error | 10 uA, step to 300 uA and back | 19.4 | 29.5 | 37.7 | mV | rail / load_step |
+| Mean output | after settling | 4.962 | 4.966 to 4.992 | 4.992 | V | rail / regulation |
+| Ripple, peak to peak | after settling, 20 us window | 46.5 | 46.8 to 124.4 | 125.4 | mV | rail / regulation |
+| Ripple, worst over 1300 skip cycles | VIN 3.6 V, 300 uA | | 138.0 | 138.0 | mV | model / model, model_spread |
+| Ripple, gate driver switching at 250 kHz | 300 uA | 65.8 | 65.8 to 128.0 | 128.0 | mV | rail / switching |
+| Load-step error | 10 uA, step to 300 uA and back | 20.9 | 22.7 | 37.1 | mV | rail / load_step |
 | Start-up to within 5.00 V +-100 mV | 300 uA, from reset release | 3.3 | 5.6 | 10.3 | us | rail / startup |
-| Start-up, either supply order or a second reset | 300 uA, ss_cold and ff_cold | 0.6 | | 10.3 | us | rail / sequencing |
-| Efficiency | 300 uA, VIN 3.3 V, from VIN and VDD | 64.3 | 65.1 | 65.6 | % | rail / regulation |
-| Efficiency, plain trapezoidal rule | 300 uA, VIN 3.3 V | | 68.4 | | % | rail / regulation, one run |
-| No-load current | VIN 3.3 V, VIN, VDD and RESET_N together | | 26.0 | | uA | rail / regulation |
+| Start-up, either supply order or a second reset | 300 uA, ss_cold and ff_cold | | | 10.4 | us | rail / sequencing |
+| Efficiency | 300 uA, VIN 3.3 V, from VIN and VDD, tt, ff_hot and ff_cold | 63.4 | 64.1 | 64.5 | % | rail / regulation |
+| Efficiency, plain trapezoidal rule | 300 uA, VIN 3.3 V, schematic power stage | | 68.4 | | % | rail / regulation, one run (note integration_setting) |
+| No-load current | VIN 3.3 V, VIN, VDD and RESET_N together | | 26.2 | | uA | rail / regulation |
 | Static trip | nominal devices, mux off | 4966.1 | 4969.6 | 4971.1 | mV | rail / trip_static |
 | Trip sigma, untrimmed | 30 mismatch samples (seeds 1 to 30) | | 9.55 | | mV | rail / trip_static |
 | Trip sigma, untrimmed | 300 samples, the earlier sense layout alone, one run outside CI | | 9.67 | | mV | sense core / make trip_sigma_300 |
-| Comparator offset, systematic | nominal devices, DC sweeps of the extracted core | | -1.85 | | mV | rail / yield |
+| Comparator offset, systematic | nominal devices, DC sweeps of the extracted core | | -1.84 | | mV | rail / yield |
 | Trip yield within nominal +-50 mV | 10^6 draws | | 99.99 | | % | model / yield |
-| Trip search against static trip | mode 01, tester sequence below | 0.45 | 0.79 | 0.79 | mV | rail / trip_search |
-| Mean output, open TEST pins | 300 uA | 4.962 | 4.971 | 4.979 | V | rail / open_pins |
-| VOUT with IBIAS missing or late | VIN 3.6 V | 5.03 | 5.05 | 5.05 | V | rail / startup_bias |
+| Trip search against static trip | mode 01, tester sequence below, tt, ss_cold and ff_cold | 0.56 | 0.79 | 0.79 | mV | rail / trip_search |
+| Mean output, open TEST pins | 300 uA | 4.963 | 4.975 | 4.981 | V | rail / open_pins |
+| VOUT with IBIAS missing or late | VIN 3.6 V | 5.02 | 5.05 | 5.05 | V | rail / startup_bias |
 
 Every rail run integrates with the damped trapezoidal rule, which keeps bare stack nodes from
 ringing. It reads the efficiency about 3 points low: with steps seven times tighter the damped
-figure at typical rises from 65.1 to 66.3 % while the plain rule's stays at 68.4 to 68.7 %, so the
-row above is a lower bound.
+figure at typical rose from 65.1 to 66.3 % while the plain rule's stayed at 68.4 to 68.7 % (on the
+schematic power stage), so the row above is a lower bound.
 
 The transistors' ripple comes from 20 us windows. A burst that starts just after a sampling edge
 runs one clock pulse longer, and other windows of the ff_cold corner reached 155 to 163 mV in
-earlier runs. The model's worst over many skip cycles stays at 137.8 mV because the model never
-runs that longer burst, so for design margin take the transistors' 163 mV.
+earlier runs on the schematic power stage. The model's worst over many skip cycles stays at
+138.0 mV because the model never runs that longer burst, so for design margin take the
+transistors' 163 mV.
 
 The comparator noise is an estimate from ngspice's `.noise` at the trip, because ngspice has no
 periodic noise analysis and its devices are silent in transient. It is the PRE node's output noise
@@ -134,8 +139,10 @@ from 1 kHz to 10 GHz, referred to VOUT by the preamp's static gain. The divider'
 make 44 % of it. The trip yield extends a Gaussian fitted to 60 samples of the extracted core, so
 its tail is an extrapolation.
 
-The model's ripple at 300 uA, typical, lies within 8.8 % of the transistors' at VIN 3.0, 3.3 and
-3.6 V (model bench in the same run).
+The model's ripple at 300 uA, typical, misses the specification's 20 % against the transistors:
+32.6 % at VIN 3.3 V (model bench in the same run). The rail locks into three-pulse bursts there,
+while the model slips into a four-pulse burst every fifth skip cycle, so for the ripple take the
+transistors' figures above.
 
 ## Absolute maximum ratings
 
@@ -147,8 +154,8 @@ bench drove VIN above 3.6 V, VDD above 1.98 V or the temperature beyond -40 to 1
 | VIN | 3.6 V | |
 | VDD | 1.98 V | |
 | Gate to any terminal, every g5v0d10v5 device | 5.5 V | 5.09 V (test_modes, ff_hot) |
-| Junction, including wells and deep n-well to substrate | 10.5 V | 6.11 V (test_modes, ff_hot) |
-| Output capacitor (cap_mim_m3_1, VOUT to VSS) | 5.0 V, the kit's model range | 5.093 V (test_modes, ff_hot) |
+| Junction, including wells and deep n-well to substrate | 10.5 V | 5.94 V (test_modes, ff_hot) |
+| Output capacitor (cap_mim_m3_1, VOUT to VSS) | 5.0 V, the kit's model range | 5.092 V (test_modes, ff_hot) |
 | VOUT forced in mode 01 | 4.87 to 5.07 V as searched | |
 
 ## Supply current and decoupling
@@ -212,7 +219,9 @@ stays masked, so VOUT stays near its precharge level and never runs away.
 
 The plots are generated by `make plots`, which runs the benches `model`, `yield`, `startup`,
 `load_step` and `regulation` at typical with `signoff sim` and draws from their waveforms and
-figures. Each PNG names its run in its Description text.
+figures. Each PNG names its run in its Description text. They were last drawn on 9a4ac64, before
+the power stage was drawn, so they show the rail with the pump, the output capacitor and the phase
+generator as schematics.
 
 ![Start-up](img/startup.png)
 

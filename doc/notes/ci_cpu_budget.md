@@ -46,3 +46,29 @@ CPU seconds by bench in that run, summed over its runs: ngspice's analysis time 
 | faults | 4 | 685 | 61 (wall) | |
 
 The load step saved little, because its three windows (36, 12 and 36 us) hold most of its 93 us and the clock points cost about what the ramp did. The budget leaves little room: 11,827 of 12,000 CPU seconds, so the drawn power stage will need more of these cuts.
+
+## With the power stage drawn
+
+The first CI with the pump, the output capacitor and the phase generator extracted took 14,866 CPU seconds (15806f6). The couplings of the phase generator's extraction made every pumping run a third to two thirds slower (note rail_extraction_cost). With the pump's fingers merged and those couplings grounded, the project's longest rail rows run first and the drawn blocks' own configurations on two jobs each, the CI on 07c8422 took 1713 s and 12,177 CPU seconds. Taking the sense core's static trip on a coarse and a fine sweep (the same 9.557 mV sigma) then cut its configuration's spec from 268 to 71 s, and the CI on bdb614d took 1736 s and 12,242 CPU seconds. Both are 1.5 to 2 % past the budget of 12,000, within the run-to-run spread, so the budget is not met.
+
+CPU seconds by bench in the run on bdb614d, as in the table above (analysis time of the deck benches, wall time for the command benches):
+
+| Bench | Runs | Sum | Slowest run |
+|---|---|---|---|
+| regulation | 21 | 2815 | 229 (tt, 3.3 V, no load) |
+| startup | 12 | 1722 | 223 (ff_cold, 3.0 V) |
+| load_step | 4 | 1323 | 361 (ff_cold) |
+| trip_search | 4 | 1271 (wall) | 341 (ff_cold) |
+| test_modes | 4 | 955 | 284 (ss_cold) |
+| switching | 8 | 856 | 140 (ff_cold, 3.0 V) |
+| open_pins | 4 | 624 | 190 (ss_cold) |
+| startup_bias | 4 | 618 | 179 (ff_cold, 3.6 V) |
+| sequencing | 2 | 599 | 345 (ss_cold) |
+| phase_skew | 34 | 421 (wall) | 20 |
+| model | 1 | 231 (wall, two jobs) | |
+| yield | 1 | 162 (wall, two jobs) | |
+| trip_static | 34 | 83 (wall) | 4 |
+| model_spread | 1 | 79 (wall, two jobs) | |
+| model_mean | 1 | 54 (wall, two jobs) | |
+
+The drawn blocks' configurations took, in wall time on two jobs each: sense 71 s of spec and 13 s of faults, pump 57 s and 50 s, cout 68 s of drc and 26 s of spec, phase_gen 26 s of spec.
