@@ -1,6 +1,8 @@
 * Kahlift start-up from reset release at 300 uA
 .param t_ramp=2u t_bias=1u ibias_level=2u t_release=4u
-.param t_stop=25u
+* The slowest start-up (ss_cold, 3.0 V) reaches the window 10.3 us after release, so the
+* run ends 5.7 us, about seven skip cycles, after it
+.param t_stop=20u
 
 .include benches/include/load.spice
 .include spice/kahlift.spice
