@@ -155,9 +155,13 @@ outside CI). `make crossings` (outside CI) last ran on the schematic power stage
 as schematics.
 
 The whole `.ci/run` on bdb614d took 1736 s on 8 cores and 12,242 CPU seconds, and the one on
-07c8422, whose rail benches are the same, 1713 s and 12,177 CPU seconds. Both are past the
-12,000 CPU seconds of the budget, by 1.5 to 2 %. Note rail_extraction_cost gives what the drawn
-power stage cost and what took it back, and note ci_cpu_budget gives the CPU of each bench.
+07c8422, whose rail benches are the same, 1713 s and 12,177 CPU seconds, both past the budget of
+12,000 CPU seconds. The last, on 86836b8, ends each start-up run 5 us earlier (5.7 us after the
+slowest start-up reaches the window) and printed the same figures, with the start-up rows equal
+to five digits, in 1336 s and 9,397 CPU seconds. Its rail runs took about a quarter less CPU each
+than the same runs on bdb614d, including the unchanged ones, so the host ran faster that time and
+the margin under the budget is not settled. Note rail_extraction_cost gives what the drawn power
+stage cost and what took it back, and note ci_cpu_budget gives the CPU of each bench.
 
 ## Using it
 

@@ -49,7 +49,7 @@ The load step saved little, because its three windows (36, 12 and 36 us) hold mo
 
 ## With the power stage drawn
 
-The first CI with the pump, the output capacitor and the phase generator extracted took 14,866 CPU seconds (15806f6). The couplings of the phase generator's extraction made every pumping run a third to two thirds slower (note rail_extraction_cost). With the pump's fingers merged and those couplings grounded, the project's longest rail rows run first and the drawn blocks' own configurations on two jobs each, the CI on 07c8422 took 1713 s and 12,177 CPU seconds. Taking the sense core's static trip on a coarse and a fine sweep (the same 9.557 mV sigma) then cut its configuration's spec from 268 to 71 s, and the CI on bdb614d took 1736 s and 12,242 CPU seconds. Both are 1.5 to 2 % past the budget of 12,000, within the run-to-run spread, so the budget is not met.
+The first CI with the pump, the output capacitor and the phase generator extracted took 14,866 CPU seconds (15806f6). The couplings of the phase generator's extraction made every pumping run a third to two thirds slower (note rail_extraction_cost). With the pump's fingers merged and those couplings grounded, the project's longest rail rows run first and the drawn blocks' own configurations on two jobs each, the CI on 07c8422 took 1713 s and 12,177 CPU seconds. Taking the sense core's static trip on a coarse and a fine sweep (the same 9.557 mV sigma) then cut its configuration's spec from 268 to 71 s, and the CI on bdb614d took 1736 s and 12,242 CPU seconds. Both are 1.5 to 2 % past the budget of 12,000. The start-up runs then ended 5 us earlier, 5.7 us after the slowest start-up reaches the window, and the CI on 86836b8 printed the same figures in 1336 s and 9,397 CPU seconds. Its regulation runs, which did not change, took 2191 CPU seconds against 2815 on bdb614d, so most of that drop is the host running faster and not the cut, and the margin under the budget is not settled.
 
 CPU seconds by bench in the run on bdb614d, as in the table above (analysis time of the deck benches, wall time for the command benches):
 
