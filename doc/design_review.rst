@@ -510,3 +510,9 @@ blocks as schematics. The CI figures are those of the closing CI run named in th
      - It says what it runs and about how long, and ends with a plot of VOUT and both bottom
        plates through the load step under ``build/main``.
      - ``make main`` on this commit.
+   * - C13
+     - The datasheet said the single-branch modes regulate, but at ss_cold, VIN 3.0 V, 300 uA one
+       branch cannot hold the rail.
+     - minor
+     - The datasheet's Modes section limits them to light load, entered from mode 00.
+     - None; documents only.

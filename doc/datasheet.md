@@ -50,8 +50,14 @@ with estimated wire loads between the blocks.
 
 While RESET_N is low, the clock is masked and VOUT precharges through an NMOS in the charge
 switches' p-well (gate, drain and body on VIN, source on VOUT) to about VIN less 0.4 to 0.7 V at
-300 uA, hot to cold. Above VIN the device is off. After release the pump runs every cycle until the rail reaches its trip. In
-the single-branch modes the rail still regulates, with half the pump's strength.
+300 uA, hot to cold. Above VIN the device is off. After release the pump runs every cycle until
+the rail reaches its trip.
+
+In the single-branch modes the pump has half its strength, so the rail regulates at light
+load. At 300 uA with VIN 3.0 V at ss_cold one branch fails to hold the rail. Entered while the
+rail regulates, VOUT falls below the 5.00 V +-100 mV window and stays there. Set before reset
+release, VOUT stays near its precharge level. Enter a single-branch mode from mode 00 with the
+rail regulating, at light load; the `test_modes` bench walks the modes at 100 uA in this way.
 
 ### Open pins
 
