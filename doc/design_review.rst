@@ -516,3 +516,13 @@ blocks as schematics. The CI figures are those of the closing CI run named in th
      - minor
      - The datasheet's Modes section limits them to light load, entered from mode 00.
      - None; documents only.
+   * - C14
+     - The pump's outer VSS ring lay 0.125 um inside the thick-oxide marker, short of the kit's
+       0.18 um (hvdifftap.22, reported as pump:drc:pump/diff/tap.22), which the deck that drc runs
+       does not check.
+     - minor
+     - The ring stands 0.2 um inside the block's edge, where the marker ends; a pytest test
+       checks the rule on the four drawn blocks.
+     - The test finds the three edges on the earlier layout and none now; ``signoff run
+       signoff/pump.toml --only drawn`` passes drc and lvs; ``pump_load`` at ss_cold gives
+       5.0725 V (5.072 V before).

@@ -55,6 +55,10 @@ VIN_STRAP_WIDTH = 6.0
 VSS_STRAP_WIDTH = 3.0
 VIN_PLANE_LOW = 3.5
 
+# The block's edge is the thick-oxide marker's. The outer VSS ring stands this far inside it,
+# past the kit's least enclosure of a tap by the marker, 0.18 um (hvdifftap.22).
+RING_INSET = 0.2
+
 drawing = parts.Drawing("pump")
 
 
@@ -359,22 +363,21 @@ def build():
     drawing.pin(MET4, "VOUT", right - 2.0, -AXIS_HALF_WIDTH, right, AXIS_HALF_WIDTH)
 
     # outer VSS ring, tied to the VSS strap along its east side and to the inner ring
-    outer_ring = (0.5, -height, right, height)
+    outer_ring = (0.5, -height + RING_INSET, right - RING_INSET, height - RING_INSET)
     drawing.tap_ring(*outer_ring, PSDM)
     y = -height + 3.0
     while y < height - 3.0:
-        drawing.via_stack(right - 0.145, y, 1, 3)
+        drawing.via_stack(outer_ring[2] - 0.145, y, 1, 3)
         y += 5.0
     for y in (-dnw_top / 2, dnw_top / 2):
-        drawing.box(MET1, vss_ring[2] - 0.2, y - 0.25, right - 0.1, y + 0.25)
+        drawing.box(MET1, vss_ring[2] - 0.2, y - 0.25, outer_ring[2] - 0.1, y + 0.25)
 
     # supply straps along the east edge
     drawing.pin(MET3, "VIN", layout["vin_strap"][0], -height, layout["vin_strap"][1], height)
     drawing.pin(MET3, "VSS", vss_left, -height, right, height)
 
-    # thick-oxide marker over the whole block
-    (x0, y0), (x1, y1) = drawing.cell.bounding_box()
-    drawing.box(HVI, x0, y0, x1, y1)
+    # thick-oxide marker over the whole block, out to the pins on its edge
+    drawing.box(HVI, 0.0, -height, right, height)
     drawing.boundary()
 
 

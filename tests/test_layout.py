@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 import gdstk
+import klayout.db as kdb
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,10 +32,37 @@ def pins(cell):
     return found
 
 
+DRAWN = ("sense", "pump", "cout", "phase_gen")
+
+
 @pytest.fixture(scope="module")
-def blocks(tmp_path_factory):
+def gds_folder(tmp_path_factory):
     folder = tmp_path_factory.mktemp("gds")
-    return {block: draw(block, folder) for block in ("pump", "phase_gen")}
+    for block in DRAWN:
+        draw(block, folder)
+    return folder
+
+
+@pytest.fixture(scope="module")
+def blocks(gds_folder):
+    return {block: gdstk.read_gds(str(gds_folder / f"{block}.gds")).top_level()[0] for block in DRAWN}
+
+
+def thick_oxide_enclosure_errors(path):
+    """Edges where the thick-oxide marker (75/20) encloses a diffusion or tap that it touches by
+    less than 0.18 um, the kit's hvdifftap.22 in its periphery rules, as KLayout measures it."""
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+
+    def region(layer, datatype):
+        return kdb.Region(top.begin_shapes_rec(layout.layer(layer, datatype)))
+
+    marker = region(*parts.HVI)
+    marked = (region(*parts.DIFF) + region(*parts.TAP)).interacting(marker)
+    errors = marker.enclosing_check(marked, round(0.18 / layout.dbu))
+    to_um = kdb.CplxTrans(layout.dbu)
+    return [edge_pair.transformed(to_um).bbox().center() for edge_pair in errors.each()]
 
 
 def test_bottom_plate_pins_abut(blocks):
@@ -59,3 +87,20 @@ def test_mim_top_plate_is_a_mesh():
     met4 = gdstk.boolean(drawing.cell.get_polygons(layer=parts.MET4[0], datatype=parts.MET4[1]), [], "or")
     covered = sum(polygon.area() for polygon in met4)
     assert 0.1 * 100 * 100 < covered < 0.33 * 100 * 100
+
+
+@pytest.mark.parametrize("block", DRAWN)
+def test_thick_oxide_marker_encloses_its_taps(gds_folder, block):
+    """No diffusion or tap under a block's thick-oxide marker comes within 0.18 um of its edge."""
+    assert thick_oxide_enclosure_errors(gds_folder / f"{block}.gds") == []
+
+
+def test_enclosure_check_finds_a_tap_at_the_marker_edge(tmp_path):
+    """A tap ring whose implant sets the marker's edge, 0.125 um out, is found on all four sides."""
+    drawing = parts.Drawing("edge")
+    drawing.tap_ring(0.0, 0.0, 10.0, 10.0, parts.PSDM)
+    (x0, y0), (x1, y1) = drawing.cell.bounding_box()
+    drawing.box(parts.HVI, x0, y0, x1, y1)
+    path = tmp_path / "edge.gds"
+    drawing.write(str(path), "edge")
+    assert len(thick_oxide_enclosure_errors(path)) == 4

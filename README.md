@@ -46,10 +46,10 @@ bottom plate that the capm shields in silicon (note mim_top_plate_overlap).
 | Block | Size | Area |
 |---|---|---|
 | sense | 151.4 x 122.0 um | 18,479 um^2 |
-| pump | 316.5 x 130.7 um | 41,346 um^2 |
+| pump | 316.3 x 130.4 um | 41,251 um^2 |
 | cout | 1016.1 x 1016.1 um | 1,032,378 um^2 |
 | phase_gen | 45.1 x 152.4 um | 6,875 um^2 |
-| Sum | | 1,099,078 um^2 (1.10 mm^2) |
+| Sum | | 1,098,983 um^2 (1.10 mm^2) |
 
 ![Drawn sense core](doc/img/sense_layout.png)
 
@@ -130,6 +130,13 @@ Each of the four passed drc (the kit's KLayout deck and Magic's full rules), lvs
 netgen) and pex in the same run. The pump's planted layout fault (each branch's gates fed from its
 own top plate, note pump_layout_fault) was caught by its VOUT row, and the four faults of the rail
 and the sense core's were caught as before.
+
+The kit's KLayout deck that drc runs has no rule on how far the thick-oxide marker encloses a
+diffusion or tap (hvdifftap.22 of the kit's periphery rules, 0.18 um), so a pytest test measures
+it with KLayout on the four drawn blocks. Since the run above, the pump's outer VSS ring stands
+0.2 um inside the block's edge, where the marker ends. On that layout `signoff run
+signoff/pump.toml --only drawn` passed drc, lvs and pex (41,251 um^2), and `signoff sim
+signoff/pump.toml pump_load --corner ss_cold` read 5.0725 V, where the run above read 5.072 V.
 
 Nine locked rows stand in `signoff/pending`, so the rail's run ends in SIGNOFF OPEN:
 

@@ -179,10 +179,10 @@ edges.
 | Block | Content | Size | Area |
 |---|---|---|---|
 | sense | divider, comparator, bias and leaker | 151.4 x 122.0 um | 18,479 um^2 |
-| pump | switches, body selectors, precharge device and 2 x 25 pF of flying plates (10 plates of 50 um) | 316.5 x 130.7 um | 41,346 um^2 |
+| pump | switches, body selectors, precharge device and 2 x 25 pF of flying plates (10 plates of 50 um) | 316.3 x 130.4 um | 41,251 um^2 |
 | cout | 2.0 nF output capacitor (100 plates of 100 um) | 1016.1 x 1016.1 um | 1,032,378 um^2 |
 | phase_gen | clock buffer, non-overlap core and the two plate drivers | 45.1 x 152.4 um | 6,875 um^2 |
-| Sum of the drawn blocks | | | 1,099,078 um^2 |
+| Sum of the drawn blocks | | | 1,098,983 um^2 |
 
 The level shifters, the test mux, the pull-downs and the control logic are not drawn yet. The
 control logic through the stock flow holds 37 cells (16 of them taps) in a 60 x 60 um block with
