@@ -77,17 +77,17 @@ MIM and poly), ff_hot (3.6 V, 1.98 V, 125 C, high MIM and poly) and ff_cold (3.6
 low MIM and poly).
 
 Every figure in the "Drawn power stage" column comes from one `.ci/run` on a clean clone of commit
-bdb614d with an empty HOME, in which `signoff run` printed SIGNOFF PASS for `sense`, `pump`, `cout`
-and `phase_gen` and SIGNOFF OPEN for `kahlift` (spec 50 of 59 met, the other 9 on the pending
+2fa9ff7 with an empty HOME, in which `signoff run` printed SIGNOFF PASS for `sense`, `pump`, `cout`
+and `phase_gen` and SIGNOFF OPEN for `kahlift` (spec 54 of 59 met, the other 5 on the pending
 list, faults 4 of 4). The "Schematic power stage" column is the `.ci/run` on ad7d40d, with only the
 sense core drawn. Worst is over the four corners and every supply and load point of the row.
 
-| Row | Limit | Drawn power stage (bdb614d) | Where | Schematic power stage (ad7d40d) | Bench |
+| Row | Limit | Drawn power stage (2fa9ff7) | Where | Schematic power stage (ad7d40d) | Bench |
 |---|---|---|---|---|---|
 | Load-step error, typical | 100 mV | 22.7 mV | tt | 29.5 mV | load_step |
 | Load-step error, every corner | 100 mV | 37.1 mV | ss_cold | 37.7 mV | load_step |
-| Mean output, VIN 3.0 to 3.6 V, 10 to 300 uA | 4.90 to 5.10 V | 4.962 to 4.992 V, 15 of 16 runs | ff_cold, 3.0 V, 300 uA (low end) | 4.961 to 4.993 V | regulation |
-| Ripple, same conditions | 200 mV | 125.4 mV, 15 of 16 runs | ff_cold, 3.6 V, 300 uA | 133.3 mV | regulation |
+| Mean output, VIN 3.0 to 3.6 V, 10 to 300 uA | 4.90 to 5.10 V | 4.961 to 4.992 V | ff_cold, 3.0 V, 300 uA (low end) | 4.961 to 4.993 V | regulation |
+| Ripple, same conditions | 200 mV | 133.4 mV | ff_cold, 3.6 V, 300 uA | 133.3 mV | regulation |
 | Trip sigma, 30 samples (seeds 1 to 30) | 12 mV | 9.55 mV | tt | 9.55 mV | trip_static |
 | Trip search against the static trip | 20 mV | 0.79 mV, 3 of 4 corners | tt | 0.79 mV | trip_search |
 | Efficiency, 300 uA, VIN 3.3 V | 45 % | 63.4 %, 3 of 4 corners | ff_cold | 64.3 % | regulation |
@@ -96,7 +96,7 @@ sense core drawn. Worst is over the four corners and every supply and load point
 | Start-up to the window, 300 uA | 20 us | 10.3 us | ss_cold | 10.3 us | startup |
 | Highest gate voltage, any rail bench | 5.5 V | 5.09 V | test_modes, ff_hot | 5.09 V | every rail bench |
 | Highest junction voltage, any rail bench | 10.5 V | 5.94 V | test_modes, ff_hot | 6.11 V | every rail bench |
-| Model ripple against the transistors, 300 uA | 20 % | 32.6 %, unmet | tt | 8.8 % | model |
+| Model ripple against the transistors, 300 uA | 20 % | 32.2 %, unmet | tt | 8.8 % | model |
 | Trip yield within nominal +-50 mV (stretch) | 99.9 % | 99.99 % | tt | 99.99 % | yield |
 | Logic bench failures, unknown outputs | 0, 0 | 0, 0 | | 0, 0 | logic |
 | Route violations, setup and hold slack with 5 % derate | 0, 0 ns | 0; slow 40.63 and 0.585 ns, fast 40.42 and 0.106 ns | | the same | flow |
@@ -133,22 +133,21 @@ and the sense core's were caught as before.
 
 The kit's KLayout deck that drc runs has no rule on how far the thick-oxide marker encloses a
 diffusion or tap (hvdifftap.22 of the kit's periphery rules, 0.18 um), so a pytest test measures
-it with KLayout on the four drawn blocks. Since the run above, the pump's outer VSS ring stands
-0.2 um inside the block's edge, where the marker ends. On that layout `signoff run
-signoff/pump.toml --only drawn` passed drc, lvs and pex (41,251 um^2), and `signoff sim
-signoff/pump.toml pump_load --corner ss_cold` read 5.0725 V, where the run above read 5.072 V.
+it with KLayout on the four drawn blocks. The pump's outer VSS ring stands 0.2 um inside the
+block's edge, where the marker ends, for that rule.
 
-Nine locked rows stand in `signoff/pending`, so the rail's run ends in SIGNOFF OPEN:
+Five locked rows stand in `signoff/pending`, so the rail's run ends in SIGNOFF OPEN:
 
-- The model's ripple against the transistors reads 32.6 % against 20 %. The rail locks into
+- The model's ripple against the transistors reads 32.2 % against 20 %. The rail locks into
   three-pulse bursts at 3.3 V while the model slips into a four-pulse burst every fifth skip cycle,
   although its packet and droop agree with the transistors within 1 % (note model_ripple_lock).
   Three recorded attempts did not bring it under 20 %.
-- Three runs gave no figure, because the post script's flip-flop check rejected them: regulation
-  at ff_hot, 3.6 V, 300 uA (mean, ripple, gate and junction rows), regulation at ss_cold, 3.3 V,
-  300 uA (efficiency) and the trip search at ff_hot (its error, gate and junction rows). In each,
-  the sampling flip-flop's output moved away from a falling clock edge during one long solver step
-  across an edge of ABOVE (note flop_race_in_transient). Every other run of those rows met them.
+- Two runs gave no figure, because the post script's flip-flop check rejected them: regulation
+  at ss_cold, 3.3 V, 300 uA (efficiency) and the trip search at ff_hot (its error, gate and
+  junction rows). In each, the sampling flip-flop's output moved away from a falling clock edge
+  during one long solver step across an edge of ABOVE (note flop_race_in_transient). Every other
+  run of those rows met them. Regulation at ff_hot, 3.6 V, 300 uA, rejected in the runs on
+  bdb614d to 6d20ed1, ran clean on 2fa9ff7.
 
 The output capacitor reaches 5.092 V (test_modes, ff_hot), 92 mV past the 5.0 V up to which the
 kit states its MIM model valid; every rail run prints each capacitor group's voltage against that
@@ -167,8 +166,9 @@ The whole `.ci/run` on bdb614d took 1736 s on 8 cores and 12,242 CPU seconds, an
 slowest start-up reaches the window) and printed the same figures, with the start-up rows equal
 to five digits, in 1336 s and 9,397 CPU seconds. Its rail runs took about a quarter less CPU each
 than the same runs on bdb614d, including the unchanged ones, so the host ran faster that time and
-the margin under the budget is not settled. Note rail_extraction_cost gives what the drawn power
-stage cost and what took it back, and note ci_cpu_budget gives the CPU of each bench.
+the margin under the budget is not settled. The run on 2fa9ff7 took 1276 s and 9,202 CPU
+seconds. Note rail_extraction_cost gives what the drawn power stage cost and what took it back,
+and note ci_cpu_budget gives the CPU of each bench.
 
 ## Using it
 

@@ -101,19 +101,19 @@ names; typical is tt. "Rail" means the whole rail on transistors in ngspice, wit
 the pump, the output capacitor and the phase generator extracted (capacitance only; the pump's
 fingers merged into devices with m and the phase generator's couplings on ground), the control
 logic as its routed netlist and the shifters, the test mux and the pull-downs as schematics, from
-one `.ci/run` on a clean clone of commit bdb614d (`signoff run signoff/kahlift.toml`); the bench is
+one `.ci/run` on a clean clone of commit 2fa9ff7 (`signoff run signoff/kahlift.toml`); the bench is
 named after the slash. "Model" means the loop model in `kahlift/model.py`, fed by its block
-simulations in the same run. Three rail runs of that CI gave no figure, because the flip-flop
-check rejected them (listed in `signoff/pending`): regulation at ff_hot, 3.6 V, 300 uA, regulation
-at ss_cold, 3.3 V, 300 uA and the trip search at ff_hot. The rows below leave them out.
+simulations in the same run. Two rail runs of that CI gave no figure, because the flip-flop
+check rejected them (listed in `signoff/pending`): regulation at ss_cold, 3.3 V, 300 uA and the
+trip search at ff_hot. The rows below leave them out.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Mean output | after settling | 4.962 | 4.966 to 4.992 | 4.992 | V | rail / regulation |
-| Ripple, peak to peak | after settling, 20 us window | 46.5 | 46.8 to 124.4 | 125.4 | mV | rail / regulation |
+| Mean output | after settling | 4.961 | 4.966 to 4.992 | 4.992 | V | rail / regulation |
+| Ripple, peak to peak | after settling, 20 us window | 46.5 | 46.8 to 124.4 | 133.4 | mV | rail / regulation |
 | Ripple, worst over 1300 skip cycles | VIN 3.6 V, 300 uA | | 138.0 | 138.0 | mV | model / model, model_spread |
 | Ripple, gate driver switching at 250 kHz | 300 uA | 65.8 | 65.8 to 128.0 | 128.0 | mV | rail / switching |
-| Load-step error | 10 uA, step to 300 uA and back | 20.9 | 22.7 | 37.1 | mV | rail / load_step |
+| Load-step error | 10 uA, step to 300 uA and back | 20.2 | 22.7 | 37.1 | mV | rail / load_step |
 | Start-up to within 5.00 V +-100 mV | 300 uA, from reset release | 3.3 | 5.6 | 10.3 | us | rail / startup |
 | Start-up, either supply order or a second reset | 300 uA, ss_cold and ff_cold | | | 10.4 | us | rail / sequencing |
 | Efficiency | 300 uA, VIN 3.3 V, from VIN and VDD, tt, ff_hot and ff_cold | 63.4 | 64.1 | 64.5 | % | rail / regulation |
@@ -125,7 +125,7 @@ at ss_cold, 3.3 V, 300 uA and the trip search at ff_hot. The rows below leave th
 | Comparator offset, systematic | nominal devices, DC sweeps of the extracted core | | -1.84 | | mV | rail / yield |
 | Trip yield within nominal +-50 mV | 10^6 draws | | 99.99 | | % | model / yield |
 | Trip search against static trip | mode 01, tester sequence below, tt, ss_cold and ff_cold | 0.56 | 0.79 | 0.79 | mV | rail / trip_search |
-| Mean output, open TEST pins | 300 uA | 4.963 | 4.975 | 4.981 | V | rail / open_pins |
+| Mean output, open TEST pins | 300 uA | 4.963 | 4.975 | 4.979 | V | rail / open_pins |
 | VOUT with IBIAS missing or late | VIN 3.6 V | 5.02 | 5.05 | 5.05 | V | rail / startup_bias |
 
 Every rail run integrates with the damped trapezoidal rule, which keeps bare stack nodes from
@@ -146,7 +146,7 @@ make 44 % of it. The trip yield extends a Gaussian fitted to 60 samples of the e
 its tail is an extrapolation.
 
 The model's ripple at 300 uA, typical, misses the specification's 20 % against the transistors:
-32.6 % at VIN 3.3 V (model bench in the same run). The rail locks into three-pulse bursts there,
+32.2 % at VIN 3.3 V (model bench in the same run). The rail locks into three-pulse bursts there,
 while the model slips into a four-pulse burst every fifth skip cycle, so for the ripple take the
 transistors' figures above.
 

@@ -51,3 +51,5 @@ The clock is now that `pwl` (`benches/include/clock.spice`, shared by every rail
 ## A third kind on the drawn power stage
 
 The first `.ci/run` with the power stage extracted (15806f6) rejected two runs. In `regulation` at ss_cold, VIN 3.0 V, 300 uA the sample rose at 11.6105 us, 10.5 ns after a rising edge had finished and with CLK high: in one 0.72 ns step ABOVE went from -0.08 to 0.78 V and the sample from 0 to 1.38 V. A sky130_fd_sc_hd__dfrtn_1 holds its slave closed while CLK is high, so the likely cause is the solver settling the slave in its other state within one long step across an edge of ABOVE, which was not confirmed on the internal nodes. The trip search at ff_hot was rejected for a change and its return 5 ns apart at 95.589 us. A copy of the regulation deck cut to 11.75 us did not race (its steps fell differently), and after the phase generator's couplings were grounded (61063ee) the same point ran clean (`signoff sim`, mean 4.963 V, ripple 63.3 mV). An edge of ABOVE is not tied to the clock, so no breakpoint can guard it. A run that races is still rejected, and no figure comes from it.
+
+In the CI runs on bdb614d to 6d20ed1, `regulation` at ff_hot, VIN 3.6 V, 300 uA was rejected for a change at 23.9258 us and its return at 23.9281 us with CLK high. In the CI run on 2fa9ff7, where only the pump's outer VSS ring had moved 0.2 um, the same point ran clean, while `regulation` at ss_cold, 3.3 V, 300 uA and the trip search at ff_hot were still rejected at the same instants as before. Which runs race follows the solver's steps and can change with any change to a netlist.
