@@ -15,7 +15,7 @@ def draw(block, folder):
     path = folder / f"{block}.gds"
     subprocess.run([sys.executable, str(ROOT / "layout" / f"{block}.py"), str(path)], check=True,
                    capture_output=True)
-    return gdstk.read_gds(str(path)).top_level()[0]
+    return path
 
 
 def pins(cell):
@@ -36,16 +36,14 @@ DRAWN = ("sense", "pump", "cout", "phase_gen")
 
 
 @pytest.fixture(scope="module")
-def gds_folder(tmp_path_factory):
+def gds(tmp_path_factory):
     folder = tmp_path_factory.mktemp("gds")
-    for block in DRAWN:
-        draw(block, folder)
-    return folder
+    return {block: draw(block, folder) for block in DRAWN}
 
 
 @pytest.fixture(scope="module")
-def blocks(gds_folder):
-    return {block: gdstk.read_gds(str(gds_folder / f"{block}.gds")).top_level()[0] for block in DRAWN}
+def blocks(gds):
+    return {block: gdstk.read_gds(str(path)).top_level()[0] for block, path in gds.items()}
 
 
 def thick_oxide_enclosure_errors(path):
@@ -90,9 +88,9 @@ def test_mim_top_plate_is_a_mesh():
 
 
 @pytest.mark.parametrize("block", DRAWN)
-def test_thick_oxide_marker_encloses_its_taps(gds_folder, block):
+def test_thick_oxide_marker_encloses_its_taps(gds, block):
     """No diffusion or tap under a block's thick-oxide marker comes within 0.18 um of its edge."""
-    assert thick_oxide_enclosure_errors(gds_folder / f"{block}.gds") == []
+    assert thick_oxide_enclosure_errors(gds[block]) == []
 
 
 def test_enclosure_check_finds_a_tap_at_the_marker_edge(tmp_path):
